@@ -1,0 +1,60 @@
+# ----------------------------------------------------------------------------
+# Makefile   Build, tests and sign-off of the up-converter
+# ----------------------------------------------------------------------------
+PYTHON  ?= python3
+CONFIG  := signoff/upconverter.toml
+CORNERS := tt ss ff
+BLOCKS  := bias_gm lo_balun gilbert_core offset_dac output_stage
+
+.PHONY: all headers sizing sizing-check unit signoff test blocks record-dac-axis clean
+
+all: headers sizing-check
+
+# ----------------------------------------------------------------------------
+# Model headers for block testbenches
+# ----------------------------------------------------------------------------
+headers: $(CORNERS:%=build/headers/%.spice)
+
+build/headers/tt.spice: uplink/header.py
+	mkdir -p $(@D) && $(PYTHON) -m uplink.header --process tt --vdd 1.8 --temp 27 $@
+build/headers/ss.spice: uplink/header.py
+	mkdir -p $(@D) && $(PYTHON) -m uplink.header --process ss --vdd 1.7 --temp 0 --res high --cap high $@
+build/headers/ff.spice: uplink/header.py
+	mkdir -p $(@D) && $(PYTHON) -m uplink.header --process ff --vdd 1.9 --temp 70 --res low --cap low $@
+
+# ----------------------------------------------------------------------------
+# gm/ID tables
+# ----------------------------------------------------------------------------
+sizing:
+	$(PYTHON) -m uplink.gmid sizing
+
+# the committed tables must be what the generator gives on this kit
+sizing-check:
+	rm -rf build/sizing && $(PYTHON) -m uplink.gmid build/sizing >/dev/null
+	diff -r sizing build/sizing
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG); status=$$?; echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status
+
+test: all unit signoff
+
+# ----------------------------------------------------------------------------
+# Block testbenches, tt only (recorded runs, not part of the test)
+# ----------------------------------------------------------------------------
+blocks: headers
+	mkdir -p build/blocks
+	for block in $(BLOCKS); do ngspice -b benches/blocks/$${block}_tb.sp > build/blocks/$$block.log 2>&1 || exit 1; \
+	  grep -E '^[a-z_0-9]+ += ' build/blocks/$$block.log; done
+
+clean:
+	rm -rf build
+
+# leakage phasor at codes -32, 0, +31 at tt without mismatch (recorded run)
+record-dac-axis:
+	$(PYTHON) -m uplink.dac_axis build/dac_axis

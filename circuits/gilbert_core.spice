@@ -1,0 +1,93 @@
+* ----------------------------------------------------------------------------
+* gilbert_core.spice   Double-balanced Gilbert mixer core
+* ----------------------------------------------------------------------------
+
+.subckt gilbert_core vdd vss en lop lon ifp ifn vcm_if ib ib_bleed dacp dacn outp outn
+
+* ---------------------------------------------------------------- IF termination
+* 50 ohm each side, four 200 ohm strips in parallel
+Xrtp ifp vcm_if vss sky130_fd_pr__res_high_po w=5.73 l=2.24 mult=4 m=4
+Xrtn ifn vcm_if vss sky130_fd_pr__res_high_po w=5.73 l=2.24 mult=4 m=4
+
+* ---------------------------------------------------------------- IF pair
+* gm/ID 13, L 1 for matching, 2.53 uA/um at tt (gmid_nfet_01v8_tt), so W 400
+* The pair sits in its own p-well over deep n-well with body tied to the tail,
+* which removes body effect and gives the tail mirror about 35 mV more headroom.
+Xifp dacp ifp tail tail sky130_fd_pr__nfet_01v8 w=400 l=1 nf=20
++ ad=116 as=116 pd=800.58 ps=800.58
+Xifn dacn ifn tail tail sky130_fd_pr__nfet_01v8 w=400 l=1 nf=20
++ ad=116 as=116 pd=800.58 ps=800.58
+* The p-well junction is carried as its capacitance only, because the kit's pw2dn
+* diode stalls ngspice's transient with a vanishing timestep.
+Cwell_tail tail vdd 450f ; p-well junction estimate, 1600 um2 and 170 um of edge
+Xdnw   vss  vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=2500 perim=210
+
+* ---------------------------------------------------------------- tail mirror
+* gm/ID 18, L 0.5, 1.48 uA/um (gmid_nfet_01v8_tt), saturated with 0.18 V across it
+* Unit W 7, diode 2 units and tail 200 units for the 1:100 ratio
+Xtref nref ib   vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 mult=2 m=2
++ ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xtail tail ib   vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 mult=200 m=200
++ ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* The reference drain is held at the tail voltage by a 1:50 replica of one IF
+* device, gate at vcm_if, in its own p-well. At the tail's low drain voltage
+* a plain diode would leave the tail about 10 % short.
+Xtrep nrep vcm_if nref nref sky130_fd_pr__nfet_01v8 w=8 l=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The p-well junction is carried as its capacitance only, because the kit's pw2dn
+* diode stalls ngspice's transient with a vanishing timestep.
+Cwell_nref nref vdd 25f ; p-well junction estimate, 60 um2 and 32 um of edge
+
+* enable switch and gate clamp
+Xten  ib   en   nrep vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtoff ib   enb  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---------------------------------------------------------------- enable inverter
+Xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ---------------------------------------------------------------- bleed mirror
+* gm/ID 5, L 1 for low offset, 5.04 uA/um (gmid_pfet_01v8_tt), unit W 4
+* Diode 1 unit and each bleed 25 units for 0.5 mA from 20 uA
+Xbref ib_bleed ib_bleed vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 mult=1 m=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbp   dacp     ib_bleed vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 mult=25 m=25
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbn   dacn     ib_bleed vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 mult=25 m=25
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xboff ib_bleed en       vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---------------------------------------------------------------- switching quad
+* L 0.3, W 63 (19 um2), gm/ID 13 at 0.5 mA and 16 at the crossing (gmid_nfet_01v8_tt)
+* Body stays at vss. Separate quad p-wells tied to dacp and dacn were tried, but
+* their well diodes stop the transient with a vanishing timestep in ngspice.
+Xq1 outp lop dacp vss sky130_fd_pr__nfet_01v8 w=63 l=0.3 nf=6
++ ad=18.27 as=18.27 pd=126.58 ps=126.58
+Xq2 outn lon dacp vss sky130_fd_pr__nfet_01v8 w=63 l=0.3 nf=6
++ ad=18.27 as=18.27 pd=126.58 ps=126.58
+Xq3 outp lon dacn vss sky130_fd_pr__nfet_01v8 w=63 l=0.3 nf=6
++ ad=18.27 as=18.27 pd=126.58 ps=126.58
+Xq4 outn lop dacn vss sky130_fd_pr__nfet_01v8 w=63 l=0.3 nf=6
++ ad=18.27 as=18.27 pd=126.58 ps=126.58
+
+* ---------------------------------------------------------------- loads
+* 650 ohm, W 2.85 keeps the body at 0.18 mA/um at the 0.5 mA mean current
+Xrlp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=4.44
+Xrln vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=4.44
+
+* ---------------------------------------------------------------- wiring
+* wire estimates
+Cwire_lop  lop  vss 30f
+Cwire_lon  lon  vss 30f
+Cwire_outp outp vss 30f
+Cwire_outn outn vss 30f
+Cwire_dacp dacp vss 20f
+Cwire_dacn dacn vss 20f
+
+.ends gilbert_core

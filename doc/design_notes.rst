@@ -1,0 +1,109 @@
+.. ----------------------------------------------------------------------------
+.. design_notes.rst   Design failures met so far, with cause and fix
+.. ----------------------------------------------------------------------------
+
+==============================
+Up-converter design-fail notes
+==============================
+
+1. Bias (bias_gm)
+=================
+
+Each failure below was met in block or whole-macro ngspice runs.
+
+1.1 IF common-mode regulator oscillated
+   The amplifier and the PMOS pass device that drive vcm_if formed a loop with two slow poles. In the
+   whole macro at tt, vcm_if swung 0.67 V peak to peak, the conversion gain wandered between 3 and
+   7.3 dB with the time of the measurement window, and a tone at the LO frequency reached -10 dBc with
+   the IF applied. Fix: a 2 pF Miller capacitor from vcm_if to the pass gate. The ripple fell to
+   12 mV peak to peak and the LO tone with IF applied to -77 dBc.
+
+1.2 No NMOS follower could drive vcm_if
+   An nfet_01v8 follower that sets vcm_if near 1.0 V needs its gate near 1.75 V at ss, 1.7 V. Fix: a
+   PMOS pass device from vdd driven by an NMOS-input amplifier, with a 60 uA sink.
+
+1.3 vcm_if drifted to vdd in standby
+   With the pass gate at vdd and nothing else on the node, leakage charged vcm_if, and so the IF
+   coupling capacitors, to 1.8 V. The 60 uA sink then needed tens of us after enable. Fix: an NMOS
+   driven by enb holds vcm_if at vss in standby.
+
+1.4 Pass device leaked 2.9 uA at ff
+   At L 0.15 the pass device leaked 2.9 uA at ff, 1.9 V, 70 C with its gate at vdd. Fix: L 0.3.
+
+1.5 Start-up pull-up drew current while running
+   A lone long PMOS pull-up drew 1.4 to 1.9 uA at all times. Fix: a second PMOS in series, gated by
+   the NMOS gate net of the loop, which shuts once the loop runs (0.02 to 0.31 uA left).
+
+1.6 pfet at L 20 um failed at ss
+   The kit's model gives "Pclm is not positive" for pfet_01v8 at L 20 um at ss. Fix: every pfet at
+   L 8 um or less.
+
+2. Gilbert core and offset DAC
+==============================
+
+2.1 Tail mirror 10% short
+   The tail drain sits near 0.19 V while a plain diode reference sat at 0.67 V. Fix: a 1:50 replica of
+   one IF device, gate at vcm_if, holds the reference drain at the tail voltage.
+
+2.2 IF offset read 1.44 mV
+   ``m=`` on a kit device leaves ``mult`` at 1, so a 25-unit bleed carried the mismatch of one unit.
+   Fix: ``mult=N`` beside every ``m=N`` on kit devices, in every block.
+
+2.3 DAC cells in triode
+   With the cascode bias at 0.85 V the cell bus sat at 0.10 V. Fix: a W 1, L 2 bias diode, which puts
+   the bus at 0.20 to 0.25 V.
+
+2.4 DAC span collapsed at ss
+   The replica pair's drains sat 0.09 V above its tail at ss, 1.7 V, 0 C. Fix: wider PMOS loads and
+   followers (W 80 and W 100).
+
+2.5 DAC span 19.4 mV at tt
+   The block was sized with 33 mV on vptat, and the beta multiplier gives 41.5 mV. Fix: a unit diode
+   of 6 units in place of 5, which gives 16.6 mV.
+
+2.6 Quad source low at ss
+   At ss the quad sources fall to 0.34 V at the LO crossing, under the 0.38 V planned. Quad p-wells
+   could not be simulated (3.1) and gave 0.35 V static. Open, listed in the pending list.
+
+3. Simulation
+=============
+
+3.1 The kit's pw2dn diode stalls transients
+   Every whole-macro transient with a p-well to deep n-well diode (sky130_fd_pr__model__parasitic__diode_pw2dn)
+   stopped with "Timestep too small" (1.9e-23 s), at times from 0.5 to 240 ns, with Gear or trapezoidal
+   integration and any tolerance tried. The failure grows with the diode's area. Fix: each isolated p-well
+   carries its junction capacitance as an estimate (0.29 fF/um2 and 0.30 fF/um at about 1 V reverse,
+   measured from the same model in an AC run). The deep n-well to substrate diodes stay as kit devices.
+
+3.2 Kit diode units
+   With the kit's scale of 1e-6 the diode area and perimeter are in um2 and um. Values written in m2 and
+   m gave 4e-20 F.
+
+3.3 Inline comments
+   ``*`` inside a device line is not a comment in ngspice. Size comments use ``;``.
+
+3.4 Loop bench passed on a failed operating point
+   With the bias held off, the operating point of the loop bench failed and ngspice fell back to a
+   transient one, in which the DC break inductor no longer closed the loop. The bench read 430 uA and
+   printed a passing loop gain. Fix: the bench also fails when the two gate nets differ by over 1 mV.
+   The same run showed wire capacitors left on unconnected nets of the loop subcircuit, which made its
+   matrix singular. They were removed.
+
+3.5 Offset bench read the source, not the pins
+   The first offset bench divided by the source voltage, which the on-chip termination halves, and
+   reported a DAC span of 38.8 mV. Fix: the slope is taken against the pin voltage.
+
+4. LO balun and output stage
+============================
+
+4.1 Balun tail in triode
+   With the pair's body at vss its threshold rose to 0.77 V and the tail sat at 0.28 V. Fix: the pair is
+   placed in its own p-well tied to the tail.
+
+4.2 Balun swing short of plan
+   The balun gives 0.27 to 0.38 V peak differential from -10 dBm against the planned 0.6 V. The pair's
+   gain is capped by the 0.45 pF of quad gates and its own output resistance at L 0.15. Open, listed in
+   the pending list. The macro meets its gain at tt and ss with this swing.
+
+4.3 Output-stage load switch leaked
+   The load switch at L 0.15 leaked 0.6 uA a side at ff, 70 C. Fix: W 80, L 0.3 (0.2 nA a side).

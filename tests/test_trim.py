@@ -1,0 +1,101 @@
+# ----------------------------------------------------------------------------
+# test_trim.py   Trim search on synthetic dies
+# ----------------------------------------------------------------------------
+import cmath
+import math
+
+import numpy as np
+import pytest
+
+from uplink import spectrum, trim
+
+
+def linear_die(zero_code, step=1e-4, angle=0.7, quadrature=2e-5):
+    """Leakage phasor of a die whose in-phase part crosses zero at zero_code."""
+    direction = cmath.exp(1j * angle)
+
+    def measure(code):
+        return direction * (step * (code - zero_code) + 1j * quadrature)
+
+    return measure
+
+
+@pytest.mark.parametrize("zero_code, expected", [
+    (-30.2, -30), (-29.8, -30), (-3.3, -3), (3.4, 3), (2.6, 3), (29.1, 29), (28.7, 29),
+])
+def test_search_finds_the_nearest_code(zero_code, expected):
+    code, trace = trim.search(linear_die(zero_code))
+    assert code == expected
+    assert len(trace) == 9
+
+
+@pytest.mark.parametrize("zero_code, expected", [(-30.2, -30), (-3.3, -3), (3.4, 3), (29.1, 29)])
+def test_search_with_sign_swapped_dac(zero_code, expected):
+    code, trace = trim.search(linear_die(zero_code, step=-1e-4, angle=2.5))
+    assert code == expected
+    assert len(trace) == 9
+
+
+def test_offsets_of_opposite_sign_give_opposite_codes():
+    plus, _ = trim.search(linear_die(12.2))
+    minus, _ = trim.search(linear_die(-12.2))
+    assert (plus, minus) == (12, -12)
+
+
+@pytest.mark.parametrize("zero_code, expected", [(-40.0, -32), (40.0, 31)])
+def test_search_saturates_at_the_ends(zero_code, expected):
+    code, trace = trim.search(linear_die(zero_code))
+    assert code == expected
+    assert len(trace) == 9
+
+
+def test_neighbour_check_takes_the_smaller_in_both_orders():
+    low_better, _ = trim.search(linear_die(5.2))
+    high_better, _ = trim.search(linear_die(5.8))
+    assert (low_better, high_better) == (5, 6)
+
+
+def test_flat_dac_is_refused():
+    with pytest.raises(trim.TrimError):
+        trim.search(lambda code: 1e-3 + 0j)
+
+
+def test_code_bits_are_twos_complement():
+    assert trim.code_bits(-32) == [1, 0, 0, 0, 0, 0]
+    assert trim.code_bits(-1) == [1, 1, 1, 1, 1, 1]
+    assert trim.code_bits(31) == [0, 1, 1, 1, 1, 1]
+    with pytest.raises(trim.TrimError):
+        trim.code_bits(32)
+
+
+def test_leakage_read_from_a_waveform_file(tmp_path):
+    f_lo = trim.F_RF - trim.F_IF
+    window = trim.LO_CYCLES / f_lo
+    time = np.linspace(0, trim.LO_SETTLE + window, 20001)
+    path = tmp_path / "lo.txt"
+    values = 3e-3 * np.cos(2 * math.pi * f_lo * time - 0.5) + 0.2 * np.cos(4 * math.pi * f_lo * time)
+    path.write_text("time vout\n" + "\n".join(f"{t:.15e} {v:.15e}" for t, v in zip(time, values)) + "\n")
+    phasor = trim.lo_tone(path, trim.LO_SETTLE, window)
+    assert abs(phasor) == pytest.approx(3e-3, rel=0.01)
+    assert cmath.phase(phasor) == pytest.approx(-0.5, abs=0.02)
+
+
+def test_garbled_waveform_fails(tmp_path):
+    path = tmp_path / "lo.txt"
+    path.write_text("time vout\n0 0\n1e-12 0.1\n# ngspice stopped here\n")
+    with pytest.raises(spectrum.WaveformError):
+        trim.lo_tone(path, trim.LO_SETTLE, trim.LO_CYCLES / (trim.F_RF - trim.F_IF))
+
+
+def test_waveform_without_output_column_fails(tmp_path):
+    path = tmp_path / "lo.txt"
+    path.write_text("time other\n0 0\n1e-12 0.1\n2e-12 0.2\n")
+    with pytest.raises(spectrum.WaveformError):
+        trim.lo_tone(path, 0, 1e-12)
+
+
+def test_tester_header_is_typical_with_mismatch():
+    text = trim.tester_header(7)
+    assert "parameters_fet_tt.spice" in text
+    assert ".option seed=7" in text and ".param MC_MM_SWITCH=1" in text
+    assert ".temp 27" in text and ".param vdd=1.8" in text

@@ -1,0 +1,227 @@
+# ----------------------------------------------------------------------------
+# trim.py   Tester trim of the carrier leakage
+# ----------------------------------------------------------------------------
+import math
+import os
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from uplink import spectrum
+from uplink.header import header
+
+CODES = 64
+OFFSET = 32
+F_RF = 836e6
+F_IF = 10e6
+LO_CYCLES = 16
+LO_SETTLE = 50e-9
+IF_SETTLE = 100e-9
+IF_WINDOW = 500e-9
+MAX_STEP = 15e-12
+IF_AVAILABLE_DBM = -20.0
+TESTER = {"process": "tt", "vdd": 1.8, "temp": 27.0}
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Search
+# ----------------------------------------------------------------------------
+
+def projection(leakage, axis):
+    """Leakage phasor projected on the DAC axis, rising with code."""
+    return (leakage * axis.conjugate()).real / abs(axis)
+
+
+def search(measure):
+    """Offset-binary successive approximation on the oriented DAC axis, nine measurements.
+
+    measure(code) returns the complex leakage phasor at a two's-complement code.
+    Returns the chosen code and the measured (code, phasor) pairs in order.
+    """
+    measured = {}
+    trace = []
+
+    def take(code):
+        value = measure(code)
+        measured[code] = value
+        trace.append((code, value))
+        return value
+
+    axis = take(16) - take(-16)
+    if abs(axis) == 0:
+        raise TrimError("codes -16 and +16 give the same leakage, so the DAC has no axis")
+
+    offset_binary = 0
+    for bit in reversed(range(6)):
+        trial = offset_binary | (1 << bit)
+        if projection(take(trial - OFFSET), axis) < 0:
+            offset_binary = trial
+
+    # ninth run: the one neighbour of the pair not measured yet
+    low = min(offset_binary, CODES - 2)
+    missing = [candidate for candidate in (low, low + 1) if candidate - OFFSET not in measured]
+    take((missing[0] if missing else low + 1) - OFFSET)
+    best = min((low, low + 1), key=lambda candidate: abs(measured[candidate - OFFSET]))
+    return best - OFFSET, trace
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def code_bits(code):
+    if not -OFFSET <= code < OFFSET:
+        raise TrimError(f"code {code} lies outside -32 to +31")
+    word = code & 0x3F
+    return [(word >> bit) & 1 for bit in reversed(range(6))]
+
+
+def deck(header_path, netlist_path, root, code, with_if, output):
+    f_lo = F_RF - F_IF
+    settle = IF_SETTLE if with_if else LO_SETTLE
+    window = IF_WINDOW if with_if else LO_CYCLES / f_lo
+    bits = code_bits(code)
+    if_amplitude = math.sqrt(8 * 100 * 10 ** (IF_AVAILABLE_DBM / 10) * 1e-3) / 2 if with_if else 0.0
+    lines = [
+        f"* trim {'sideband' if with_if else 'leakage'} run at code {code}",
+        f".include {header_path}",
+        f".include {netlist_path}",
+        f".include {root}/circuits/upconverter.spice",
+        "vsupply vdd 0 {vdd}",
+        "ven en_drive 0 {vdd}",
+        "ren en_drive en 1k",
+        f"vlo lo_source 0 sin(0 0.2 {f_lo:.6g})",
+        "rlo lo_source lo 50",
+        f"vifp ifp_source if_mid sin(0 {if_amplitude:.6g} {F_IF:.6g})",
+        f"vifn if_mid ifn_source sin(0 {if_amplitude:.6g} {F_IF:.6g})",
+        "rifp ifp_source ifp 50",
+        "rifn ifn_source ifn 50",
+        "rfloat if_mid 0 1g",
+        "rload outp outn 100",
+    ]
+    for index, bit in zip(range(5, -1, -1), bits):
+        level = "{vdd}" if bit else "0"
+        lines.append(f"vcode{index} code{index}_drive 0 pwl(0 0 1n {level})" if bit else
+                     f"vcode{index} code{index}_drive 0 0")
+        lines.append(f"rcode{index} code{index}_drive code{index} 1k")
+    lines += [
+        "xmacro vdd 0 en code5 code4 code3 code2 code1 code0 lo ifp ifn outp outn upconverter",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save outp outn",
+        f"tran 5p {settle + window:.6g} {settle * 0.5:.6g} {MAX_STEP:.6g}",
+        "let vout = v(outp) - v(outn)",
+        f"wrdata {output} vout",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", settle, window
+
+
+@dataclass
+class Bench:
+    """One die under one header, simulated in its own folder."""
+
+    header_path: Path
+    netlist_path: Path
+    root: Path
+    folder: Path
+    label: str
+    log: list
+
+    def run(self, code, with_if):
+        name = f"{self.label}_{'if' if with_if else 'lo'}_{code + OFFSET:02d}"
+        wave = self.folder / f"{name}.txt"
+        text, settle, window = deck(self.header_path, self.netlist_path, self.root, code, with_if, wave)
+        path = self.folder / f"{name}.sp"
+        path.write_text(text)
+        if wave.exists():
+            wave.unlink()
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=self.folder, capture_output=True, text=True)
+        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0 or not wave.exists():
+            raise TrimError(f"ngspice failed on {path}; see {name}.log")
+        return wave, settle, window
+
+    def leakage(self, code):
+        wave, settle, window = self.run(code, with_if=False)
+        value = lo_tone(wave, settle, window)
+        self.log.append(f"{self.label} code {code:+d}: leakage {abs(value) * 1e3:.4f} mV at {math.degrees(math.atan2(value.imag, value.real)):.1f} deg")
+        return value
+
+    def sideband(self, code):
+        wave, settle, window = self.run(code, with_if=True)
+        return if_tones(wave, settle, window)
+
+
+def lo_tone(wave, settle, window):
+    columns = spectrum.read_waveform(wave)
+    if "vout" not in columns:
+        raise spectrum.WaveformError(f"{wave}: no column vout")
+    return spectrum.tone(columns["time"], columns["vout"], F_RF - F_IF, settle, settle + window)
+
+
+def if_tones(wave, settle, window):
+    columns = spectrum.read_waveform(wave)
+    if "vout" not in columns:
+        raise spectrum.WaveformError(f"{wave}: no column vout")
+    time, vout = columns["time"], columns["vout"]
+    return {name: spectrum.tone(time, vout, frequency, settle, settle + window)
+            for name, frequency in (("sideband", F_RF), ("lo", F_RF - F_IF), ("if", F_IF))}
+
+
+# ----------------------------------------------------------------------------
+# Command bench
+# ----------------------------------------------------------------------------
+
+def tester_header(seed):
+    return header(TESTER["process"], TESTER["vdd"], TESTER["temp"], seed=seed)
+
+
+def main():
+    environment = os.environ
+    try:
+        folder = Path(environment["SIGNOFF_DIR"])
+        corner_header = Path(environment["SIGNOFF_HEADER"])
+        netlist = Path(environment["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        print(f"trim: {missing} is not set", file=sys.stderr)
+        return 2
+    seed_text = environment.get("SIGNOFF_SEED", "").strip()
+    seed = int(seed_text) if seed_text else None
+    root = Path.cwd()
+    log = []
+
+    tester_path = folder / "tester_header.spice"
+    tester_path.write_text(tester_header(seed))
+    tester = Bench(tester_path, netlist, root, folder, "tester", log)
+    corner = Bench(corner_header, netlist, root, folder, "corner", log)
+    try:
+        code, trace = search(tester.leakage)
+        trimmed = corner.leakage(code)
+        untrimmed = corner.leakage(0)
+        tones = corner.sideband(code)
+    except (TrimError, spectrum.WaveformError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    finally:
+        (folder / "trim_trace.txt").write_text("\n".join(log) + "\n")
+
+    sideband = abs(tones["sideband"])
+    print(f"code = {code}")
+    print(f"leakage_dbc = {spectrum.db20(abs(trimmed) / sideband):.3f}")
+    print(f"untrimmed_dbc = {spectrum.db20(abs(untrimmed) / sideband):.3f}")
+    print(f"if_feedthrough_dbc = {spectrum.db20(abs(tones['if']) / sideband):.3f}")
+    print(f"trim_gain_db = {spectrum.conversion_gain_db(sideband, IF_AVAILABLE_DBM):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
