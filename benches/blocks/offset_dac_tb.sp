@@ -10,7 +10,7 @@ Vdd  vdd 0 {vdd}
 Ven  en  0 {vdd}
 Venb enb 0 0
 Ib   vdd ib 20u
-Vpt  vptat_src 0 33m
+Vpt  vptat_src 0 41.5m
 Rpt  vptat_src vptat 1k
 
 * ---------------------------------------------------------------- code, starts at 0
