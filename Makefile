@@ -40,7 +40,9 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	signoff run $(CONFIG); status=$$?; echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status
+	signoff run $(CONFIG); status=$$?; \
+	echo "Run time of each bench (single-thread runs, summed):"; $(PYTHON) -m uplink.cputime build/signoff/upconverter/spec || status=1; \
+	echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
 test: all unit signoff
 

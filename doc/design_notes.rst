@@ -61,9 +61,11 @@ Each failure below was met in block or whole-macro ngspice runs.
    The block was sized with 33 mV on vptat, and the beta multiplier gives 41.5 mV. Fix: a unit diode
    of 6 units in place of 5, which gives 16.6 mV.
 
-2.6 Quad source low at ss
-   At ss the quad sources fall to 0.34 V at the LO crossing, under the 0.38 V planned. Quad p-wells
-   could not be simulated (3.1) and gave 0.35 V static. Open, listed in the pending list.
+2.6 Quad source low at ss in the block testbench
+   With an ideal LO at a 1.1 V common mode, the quad sources fell to 0.33 V at the LO crossing at ss,
+   under the 0.38 V planned. Quad p-wells could not be simulated (3.1). In the whole macro the balun
+   holds the LO common mode higher, and the gain bench reads a minimum of 0.413 V at ss (schematic,
+   836 MHz).
 
 3. Simulation
 =============

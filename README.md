@@ -58,7 +58,38 @@ The pins are listed below. The trim code and the enable are static 1.8 V CMOS in
 
 ## 3. Results
 
-RESULTS_TABLE
+Every row of the specification is listed below with its limit and its worst figure over the
+corners (tt 1.8 V 27 C; ss 1.7 V 0 C with resistors and capacitors high; ff 1.9 V 70 C with them low)
+and, where the row asks, 20 fixed-seed mismatch samples. Every figure comes from the schematic
+netlists of the five blocks, simulated in ngspice by `signoff run` in the CI run of 2026-12-22 on commit 6f5ab2f
+(`.ci/run` in a fresh clone). No figure comes from the model or from an extracted layout yet.
+
+| Row | Limit | Worst figure | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| conversion_gain | at least 3 dB | 5.57 dB | ff, 849 MHz (tt 836 MHz: 7.15 dB) | schematic | met on the schematic, extracted core not drawn yet |
+| carrier_leakage | at most -30 dBc | -35.3 dBc | ff, sample 8 | schematic | met |
+| carrier_leakage_untrimmed (printed) | none | -28.4 dBc | ff | schematic | printed |
+| wake_time | at most 2 us | 0.6 us | ss | schematic | met |
+| standby_current | at most 2 uA | 1.13 uA | ff | schematic | met |
+| active_current | at most 20 mA | 16.3 mA | tt, 836 MHz | schematic | met |
+| output_return_loss_p | at most -10 dB | -19.4 dB | ff | schematic | met |
+| output_return_loss_n | at most -10 dB | -19.4 dB | ff | schematic | met |
+| output_p1db | at least -12 dBm | not measured | | model | open: the model is not built yet |
+| function_typical | at least 3 dB | 7.15 dB | tt, 836 MHz | schematic | met |
+| power_up_function | at least 3 dB | 5.49 dB | ff | schematic | met |
+| bias_startup | at least 5 uA | 16.4 uA | ss, 1 us ramp | schematic | met |
+| bias_loop_gain | at most -3 dB | -7.97 dB | ff | schematic | met |
+| model_gain_error | at most 1 dB | not measured | | model | open: the model is not built yet |
+| if_offset_sigma | at most 2 mV | 0.298 mV | tt, sigma of 20 samples | schematic | met |
+| dac_span | 14.4 to 17.6 mV | 16.9 mV | tt | schematic | met |
+| carrier_leakage_stretch (printed) | at most -40 dBc | -35.3 dBc | ff, sample 8 | schematic | missed, gates nothing |
+| if_feedthrough (printed) | at most -30 dBc | -14.1 dBc | ss, sample 16 | schematic | missed, gates nothing |
+
+The run ended in SIGNOFF OPEN. The two rows of the model, the drawn core, the datasheet and the faults
+still to come stand in `signoff/pending` with their reasons, together with four design items that the
+specification's rows do not catch (DAC step drift at ff, balun swing, output-stage headroom at the
+compression peak, and the p-well junction estimates). The planted DAC fault (an MSB cell of 16 units in
+place of 32) was caught by the `dac_span` row in the same run.
 
 ## 4. Tools and commands
 
@@ -82,7 +113,22 @@ and then runs `make test`.
 
 ## 5. CPU time
 
-CPU_TABLE
+Each ngspice run is one thread. The table below gives, for each bench, the number of runs and the
+sum of their run times in the CI run of 2026-12-22 on commit 6f5ab2f on 8 cores, read from the run folders by `uplink/cputime.py`
+(the same table is printed in the CI log by `make test`). The whole of `.ci/run` took about 23 minutes
+of wall time, under the 30 minutes planned.
+
+| Bench | Runs | Seconds |
+|---|---|---|
+| gain | 9 | 504 |
+| trim | 60 | 4760 |
+| wake | 3 | 486 |
+| standby | 1 | 55 |
+| offset | 21 | 28 |
+| startup | 6 | 7 |
+| match | 3 | 3 |
+| loop | 3 | 1 |
+| total | | 5843 |
 
 ## 6. Documents
 
