@@ -12,8 +12,8 @@ Up-converter design review record
 The architecture was reviewed before design work by working concrete cases
 through it. Each finding that held is listed below with its failing case, its
 severity, the fix now in the design and the test or run that covers it. A run
-named as a bench is part of every sign-off run; a recorded run is kept under
-``doc/design_notes.rst`` with the figure it gave.
+named as a bench is part of every sign-off run. A recorded run is a make target
+that is run by hand, and its figure is given in the table.
 
 .. list-table::
    :header-rows: 1
