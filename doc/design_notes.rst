@@ -91,7 +91,12 @@ Each failure below was met in block or whole-macro ngspice runs.
    The same run showed wire capacitors left on unconnected nets of the loop subcircuit, which made its
    matrix singular. They were removed.
 
-3.5 Offset bench read the source, not the pins
+3.5 Trim sideband run drove the IF in common mode
+   The first trim deck gave the second IF source a negative amplitude and also reversed its nodes, so
+   both pins moved together and the sideband read 86 dB below the IF. Fix: the same sign on both
+   sources, as in the gain bench.
+
+3.6 Offset bench read the source, not the pins
    The first offset bench divided by the source voltage, which the on-chip termination halves, and
    reported a DAC span of 38.8 mV. Fix: the slope is taken against the pin voltage.
 
