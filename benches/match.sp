@@ -52,9 +52,9 @@ set num_threads=1
 ac lin 26 824e6 849e6
 let s22_p = db(2 * v(port_p) - 1)
 let s22_n = db(2 * v(port_n2) - 1)
-meas ac s22_p_db max s22_p
-meas ac s22_n_db max s22_n
-echo "s22_p_db = $&s22_p_db"
-echo "s22_n_db = $&s22_n_db"
+meas ac s22_p_worst max s22_p
+meas ac s22_n_worst max s22_n
+echo "s22_p_db = $&s22_p_worst"
+echo "s22_n_db = $&s22_n_worst"
 .endc
 .end
