@@ -61,7 +61,7 @@ The pins are listed below. The trim code and the enable are static 1.8 V CMOS in
 Every row of the specification is listed below with its limit and its worst figure over the
 corners (tt 1.8 V 27 C; ss 1.7 V 0 C with resistors and capacitors high; ff 1.9 V 70 C with them low)
 and, where the row asks, 20 fixed-seed mismatch samples. Every figure comes from the schematic
-netlists of the five blocks, simulated in ngspice by `signoff run` in the CI run of 2026-12-22 on commit 6f5ab2f
+netlists of the five blocks, simulated in ngspice by `signoff run` in the CI run of 2026-12-22 on commit 6f49fbc
 (`.ci/run` in a fresh clone). No figure comes from the model or from an extracted layout yet.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
@@ -114,21 +114,21 @@ and then runs `make test`.
 ## 5. CPU time
 
 Each ngspice run is one thread. The table below gives, for each bench, the number of runs and the
-sum of their run times in the CI run of 2026-12-22 on commit 6f5ab2f on 8 cores, read from the run folders by `uplink/cputime.py`
-(the same table is printed in the CI log by `make test`). The whole of `.ci/run` took about 23 minutes
-of wall time, under the 30 minutes planned.
+sum of their run times in the CI run of 2026-12-22 on commit 6f49fbc on 8 cores, read from the run folders by `uplink/cputime.py`
+and printed in its CI log by `make test`. The whole of `.ci/run` took about 25 minutes of wall time,
+under the 30 minutes planned.
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| gain | 9 | 504 |
-| trim | 60 | 4760 |
-| wake | 3 | 486 |
-| standby | 1 | 55 |
-| offset | 21 | 28 |
-| startup | 6 | 7 |
+| gain | 9 | 471 |
+| trim | 60 | 5455 |
+| wake | 3 | 605 |
+| standby | 1 | 70 |
+| offset | 21 | 34 |
+| startup | 6 | 9 |
 | match | 3 | 3 |
 | loop | 3 | 1 |
-| total | | 5843 |
+| total | | 6647 |
 
 ## 6. Documents
 
