@@ -115,7 +115,7 @@ and then runs `make test`.
 
 Each ngspice run is one thread. The table below gives, for each bench, the number of runs and the
 sum of their run times in the CI run of 2026-12-22 on commit 6f49fbc on 8 cores, read from the run folders by `uplink/cputime.py`
-and printed in its CI log by `make test`. The whole of `.ci/run` took about 25 minutes of wall time,
+and printed in its CI log by `make test`. The whole of `.ci/run` took about 20 minutes of wall time,
 under the 30 minutes planned.
 
 | Bench | Runs | Seconds |
