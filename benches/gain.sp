@@ -44,6 +44,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outp outn vsupply#branch xmacro.core_outp xmacro.core_outn xmacro.dacp xmacro.dacn
++ xmacro.lop xmacro.lon xmacro.xcore.tail
 
 * 500 ns holds whole LO and IF cycles at 824 and 836 MHz, 1 us at 849 MHz
 let f_lo = f_rf_bench - 10e6
@@ -60,7 +61,11 @@ let vout = v(outp) - v(outn)
 let core_cm = (v(xmacro.core_outp) + v(xmacro.core_outn)) / 2
 let quad_p = v(xmacro.dacp)
 let quad_n = v(xmacro.dacn)
-wrdata gain.txt vout core_cm quad_p quad_n
+let core_diff = v(xmacro.core_outp) - v(xmacro.core_outn)
+let lo_p = v(xmacro.lop)
+let lo_n = v(xmacro.lon)
+let if_tail = v(xmacro.xcore.tail)
+wrdata gain.txt vout core_cm quad_p quad_n core_diff lo_p lo_n if_tail
 meas tran idd_avg avg vsupply#branch from=$&settle to=$&stop
 let idd_ma = -idd_avg * 1e3
 echo "idd_ma = $&idd_ma"

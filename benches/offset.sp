@@ -9,8 +9,8 @@ ven     en_drive 0 {vdd}
 ren     en_drive en 1k
 
 * bias, core, DAC and output stages as in the top level
-xbias vdd 0 en enb ib_balun ib_core ib_bleed ib_dac ib_outp ib_outn vptat vcm_if vb_lo bias_gm
-xcore vdd 0 en lop lon ifp ifn vcm_if ib_core ib_bleed dacp dacn core_outp core_outn gilbert_core
+xbias vdd 0 en enb ib_balun ib_core ib_bleed ib_dac ib_outp ib_outn vptat vcm_if vb_lo vb_quad bias_gm
+xcore vdd 0 en lop lon ifp ifn vcm_if vb_quad ib_core ib_bleed dacp dacn core_outp core_outn gilbert_core
 xdac  vdd 0 en enb ib_dac vptat code5 code4 code3 code2 code1 code0 dacp dacn offset_dac
 xoutp vdd 0 en enb ib_outp core_outp outp output_stage
 xoutn vdd 0 en enb ib_outn core_outn outn output_stage

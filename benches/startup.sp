@@ -8,7 +8,7 @@ vsupply vdd 0 pwl(0 0 {ramp_s} {vdd})
 ren     vdd en 1k
 
 * bias and its loads
-xbias vdd 0 en enb ib_balun_b ib_core_b ib_bleed_b ib_dac_b ib_outp_b ib_outn_b vptat vcm_if vb_lo bias_gm
+xbias vdd 0 en enb ib_balun_b ib_core_b ib_bleed_b ib_dac_b ib_outp_b ib_outn_b vptat vcm_if vb_lo vb_quad bias_gm
 vm_balun ib_balun_b ib_balun 0
 vm_core  ib_core_b  ib_core  0
 vm_bleed ib_bleed   ib_bleed_b 0
@@ -18,7 +18,7 @@ vm_outn  ib_outn_b  ib_outn  0
 
 xbalun vdd 0 en lo vb_lo ib_balun lop lon lo_balun
 rlo    lo 0 50
-xcore  vdd 0 en lop lon ifp ifn vcm_if ib_core ib_bleed dacp dacn core_outp core_outn gilbert_core
+xcore  vdd 0 en lop lon ifp ifn vcm_if vb_quad ib_core ib_bleed dacp dacn core_outp core_outn gilbert_core
 rifp   ifp if_mid 50
 rifn   ifn if_mid 50
 rfloat if_mid 0 1g

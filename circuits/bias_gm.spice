@@ -43,7 +43,7 @@ Xsoff   kick     enb      vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 * ============================================================================
 * Bias block
 * ============================================================================
-.subckt bias_gm vdd vss en enb ib_balun ib_core ib_bleed ib_dac ib_outp ib_outn vptat vcm_if vb_lo
+.subckt bias_gm vdd vss en enb ib_balun ib_core ib_bleed ib_dac ib_outp ib_outn vptat vcm_if vb_lo vb_quad
 
 * enable inverter
 Xinvp   enb      en       vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the enb port
@@ -96,6 +96,20 @@ Xplo    vb_lo    pgate    vdd   vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=16 ad=23
 Xrlo    vb_lo    lodiode  vss       sky130_fd_pr__res_high_po w=1.41 l=12 ; 3.1 kohm, 0.12 V above the diode
 Xnlo    lodiode  lodiode  vss   vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 nf=2 ad=0.49 as=0.49 pd=3.98 ps=3.98 ; gm/ID 10 at 23.6 uA/um, doubled for Vth matching
 Xclo    vb_lo    vss      sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, 10 ns with the 5.6 kohm source
+* quad gate bias
+* One current sets the stack. Xrqt repeats Xrtail at the same current for the IF
+* tail level, Xrqh adds the IF pair's headroom, and Xnq is one quad device at its
+* density at the LO crossing, body at vss like the quad.
+Xpq     vb_quad  pgate    vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 1:1 with Xpdiode
+Xnq     vb_quad  vb_quad  qsrc  vss sky130_fd_pr__nfet_01v8 w=5.25 l=0.3 ad=1.52 as=1.52 pd=11.08 ps=11.08 ; 3.8 uA/um, quad at 0.25 mA a device
+Xrqt    qsrc     qmid     vss       sky130_fd_pr__res_high_po w=1.41 l=52 ; 12.3 kohm, as Xrtail
+Xrqh    qmid     qbot     vss       sky130_fd_pr__res_high_po w=1.41 l=72 ; 17 kohm, 0.34 V of IF pair headroom
+Xnqen   qbot     en       vss   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cuts the stack in standby
+* vb_quad, and through 20 kohm the quad gates, rest at vdd in standby, where the balun
+* outputs also rest. The coupling capacitors then carry almost no charge at enable.
+Xpqoff  vb_quad  en       vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum
+Xcq     vb_quad  vss      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF, shunts the LO common mode
+
 * wire estimates, bias lines to the blocks
 Cwire_balun ib_balun vss 20f
 Cwire_core  ib_core  vss 20f
@@ -104,4 +118,5 @@ Cwire_dac   ib_dac   vss 20f
 Cwire_outp  ib_outp  vss 30f
 Cwire_outn  ib_outn  vss 30f
 Cwire_cm    vcm_if   vss 40f
+Cwire_quad  vb_quad  vss 40f
 .ends bias_gm

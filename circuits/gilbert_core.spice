@@ -2,7 +2,7 @@
 * gilbert_core.spice   Double-balanced Gilbert mixer core
 * ----------------------------------------------------------------------------
 
-.subckt gilbert_core vdd vss en lop lon ifp ifn vcm_if ib ib_bleed dacp dacn outp outn
+.subckt gilbert_core vdd vss en lop lon ifp ifn vcm_if vb_quad ib ib_bleed dacp dacn outp outn
 
 * ---------------------------------------------------------------- IF termination
 * 50 ohm each side, four 200 ohm strips in parallel
@@ -31,13 +31,11 @@ Xtail tail ib   vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 mult=200 m=200
 + ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * The reference drain is held at the tail voltage by a 1:50 replica of one IF
-* device, gate at vcm_if, in its own p-well. At the tail's low drain voltage
-* a plain diode would leave the tail about 10 % short.
-Xtrep nrep vcm_if nref nref sky130_fd_pr__nfet_01v8 w=8 l=1
+* device, gate at vcm_if. It shares the pair's p-well, whose tail lies within a
+* few mV of nref. At the tail's low drain voltage a plain diode would leave the
+* tail about 10 % short.
+Xtrep nrep vcm_if nref tail sky130_fd_pr__nfet_01v8 w=8 l=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-* The p-well junction is carried as its capacitance only, because the kit's pw2dn
-* diode stalls ngspice's transient with a vanishing timestep.
-Cwell_nref nref vdd 25f ; p-well junction estimate, 60 um2 and 32 um of edge
 
 * enable switch and gate clamp
 Xten  ib   en   nrep vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
@@ -62,6 +60,12 @@ Xbn   dacn     ib_bleed vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 mult=25 m=25
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xboff ib_bleed en       vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---------------------------------------------------------------- quad gate bias
+* The balun drives lop and lon through its coupling capacitors. Each gate sits
+* at vb_quad through 20 kohm, 40 ns with the 2 pF coupling.
+Xrqp vb_quad lop vss sky130_fd_pr__res_high_po w=0.35 l=20.5
+Xrqn vb_quad lon vss sky130_fd_pr__res_high_po w=0.35 l=20.5
 
 * ---------------------------------------------------------------- switching quad
 * L 0.3, W 63 (19 um2), gm/ID 13 at 0.5 mA and 16 at the crossing (gmid_nfet_01v8_tt)

@@ -25,12 +25,12 @@ Xrbn     vb_lo gn    vss  sky130_fd_pr__res_high_po w=0.35 l=20.5
 * ----------------------------------------------------------------------------
 
 * loads, 270 ohm
-Xrlp     vdd   lon   vss  sky130_fd_pr__res_high_po w=5.73 l=3.48
-Xrln     vdd   lop   vss  sky130_fd_pr__res_high_po w=5.73 l=3.48
+Xrlp     vdd   dn    vss  sky130_fd_pr__res_high_po w=5.73 l=3.48
+Xrln     vdd   dp    vss  sky130_fd_pr__res_high_po w=5.73 l=3.48
 
 * gm/ID 15, L 0.15, above the usual 10 to 12 to get swing from 100 mV of LO
-Xm1      lon   gp    tail tail sky130_fd_pr__nfet_01v8 w=336 l=0.15 nf=48 ad=97.4 as=97.4 pd=699.8 ps=699.8
-Xm2      lop   gn    tail tail sky130_fd_pr__nfet_01v8 w=336 l=0.15 nf=48 ad=97.4 as=97.4 pd=699.8 ps=699.8
+Xm1      dn    gp    tail tail sky130_fd_pr__nfet_01v8 w=336 l=0.15 nf=48 ad=97.4 as=97.4 pd=699.8 ps=699.8
+Xm2      dp    gn    tail tail sky130_fd_pr__nfet_01v8 w=336 l=0.15 nf=48 ad=97.4 as=97.4 pd=699.8 ps=699.8
 
 * The pair sits in its own p-well tied to the tail. Without it the body effect
 * adds about 0.1 V to VGS and pushes the tail into triode.
@@ -39,6 +39,10 @@ Xm2      lop   gn    tail tail sky130_fd_pr__nfet_01v8 w=336 l=0.15 nf=48 ad=97.
 * diode stalls ngspice's transient with a vanishing timestep.
 Cwell_tail tail vdd 260f ; p-well junction estimate, 840 um2 and 164 um of edge
 Xddnw    vss   vdd   sky130_fd_pr__model__parasitic__diode_ps2dn area=1370 perim=188
+
+* output coupling to the quad gates, 2 pF each
+Xcop     dp    lop   sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+Xcon     dn    lon   sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * ----------------------------------------------------------------------------
 * Tail mirror, 20 uA to 3.9 mA

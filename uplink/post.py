@@ -47,11 +47,28 @@ def gain():
     ripple = spectrum.tone(time, columns["core_cm"], 2 * f_lo, start, stop)
     inside = (time >= start) & (time <= stop)
     quad_min = min(columns["quad_p"][inside].min(), columns["quad_n"][inside].min())
+    pair_vds = np.minimum(columns["quad_p"], columns["quad_n"]) - columns["if_tail"]
+
+    # LO at the quad gates and the IF tone between the core outputs
+    lo_p = spectrum.tone(time, columns["lo_p"], f_lo, start, stop)
+    lo_n = spectrum.tone(time, columns["lo_n"], f_lo, start, stop)
+    lo_common = spectrum.tone(time, (columns["lo_p"] + columns["lo_n"]) / 2, f_lo, start, stop)
+    lo_dc = np.mean(columns["lo_p"][inside] - columns["lo_n"][inside])
+    core_sideband = spectrum.tone(time, columns["core_diff"], f_rf, start, stop)
+    core_if = spectrum.tone(time, columns["core_diff"], F_IF, start, stop)
+    phase_error = math.degrees(math.atan2((lo_p / -lo_n).imag, (lo_p / -lo_n).real))
     print(f"conversion_gain_db = {spectrum.conversion_gain_db(abs(sideband), IF_AVAILABLE_DBM):.3f}")
     print(f"sideband_mv = {abs(sideband) * 1e3:.3f}")
     print(f"lo_tone_with_if_dbc = {spectrum.db20(abs(leakage) / abs(sideband)):.2f}")
     print(f"ripple_2lo_mv = {abs(ripple) * 1e3:.2f}")
     print(f"quad_source_min_v = {quad_min:.4f}")
+    print(f"if_pair_vds_min_v = {pair_vds[inside].min():.4f}")
+    print(f"lo_swing_v = {abs(lo_p - lo_n):.4f}")
+    print(f"lo_imbalance_db = {spectrum.db20(abs(lo_p) / abs(lo_n)):.3f}")
+    print(f"lo_phase_error_deg = {phase_error:.2f}")
+    print(f"lo_common_mode_mv = {abs(lo_common) * 1e3:.2f}")
+    print(f"lo_dc_offset_mv = {lo_dc * 1e3:.3f}")
+    print(f"core_if_dbc = {spectrum.db20(abs(core_if) / abs(core_sideband)):.2f}")
 
 
 def wake():
