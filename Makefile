@@ -6,7 +6,7 @@ CONFIG  := signoff/upconverter.toml
 CORNERS := tt ss ff
 BLOCKS  := bias_gm lo_balun gilbert_core offset_dac output_stage
 
-.PHONY: all headers sizing sizing-check unit signoff test blocks record-dac-axis clean
+.PHONY: all headers sizing sizing-check unit signoff test blocks record-dac-axis crossings clean
 
 all: headers sizing-check
 
@@ -56,6 +56,20 @@ blocks: headers
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Crossings of the operating ranges (recorded runs, not part of the test)
+# ----------------------------------------------------------------------------
+CROSSINGS        := ss_1v70_70C ff_1v70_70C ff_1v90_0C_rc_high ss_1v70_0C_rc_low
+CROSSING_BENCHES := gain startup loop cmloop offset match
+
+crossings:
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --at f_rf=836e6 \
+	    --samples 0 --out build/crossings/$$corner -j 2 > build/crossings/$$corner.log 2>&1; \
+	  grep -v '^row ' build/crossings/$$corner.log; \
+	done
 
 # leakage phasor at codes -32, 0, +31 at tt without mismatch (recorded run)
 record-dac-axis:

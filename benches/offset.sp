@@ -1,27 +1,15 @@
 * ----------------------------------------------------------------------------
-* offset.sp   IF path offset and DAC span, DC
+* offset.sp   IF path offset and DAC span, LO-only transients
 * ----------------------------------------------------------------------------
-* The LO is held static in each of its two states, so the quad steers each IF drain
-* wholly to one load. The difference of the two states cancels the load mismatch.
+.include circuits/upconverter.spice
 
 vsupply vdd 0 {vdd}
 ven     en_drive 0 {vdd}
 ren     en_drive en 1k
 
-* bias, core, DAC and output stages as in the top level
-xbias vdd 0 en enb ib_balun ib_core ib_bleed ib_dac ib_outp ib_outn vptat vcm_if vb_lo vb_quad bias_gm
-xcore vdd 0 en lop lon ifp ifn vcm_if vb_quad ib_core ib_bleed dacp dacn core_outp core_outn gilbert_core
-xdac  vdd 0 en enb ib_dac vptat code5 code4 code3 code2 code1 code0 dacp dacn offset_dac
-xoutp vdd 0 en enb ib_outp core_outp outp output_stage
-xoutn vdd 0 en enb ib_outn core_outn outn output_stage
-rload outp outn 100
-
-* balun stand-in: its diode load for the bias line, static LO levels through 270 ohm
-xbalun_load ib_balun ib_balun 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vlop lop_drive 0 1.6
-vlon lon_drive 0 0.9
-rlop lop_drive lop 270
-rlon lon_drive lon 270
+* LO: 50 ohm source, -10 dBm available
+vlo lo_source 0 sin(0 0.2 826e6)
+rlo lo_source lo 50
 
 * IF: floating DC source behind 50 ohm a side
 vin    ifp_source ifn_source 0
@@ -43,85 +31,52 @@ rcode2 code2_drive code2 1k
 rcode1 code1_drive code1 1k
 rcode0 code0_drive code0 1k
 
+rload outp outn 100
+
+xmacro vdd 0 en code5 code4 code3 code2 code1 code0 lo ifp ifn outp outn upconverter
+
 .csparam vdd_bench = {vdd}
 
 .control
 set num_threads=1
-let high = 1.6
-let low = 0.9
-let step = 1e-3
+set wr_singlescale
+set wr_vecnames
+save outp outn ifp ifn
 
-* LO state a
-alter vlop dc = $&high
-alter vlon dc = $&low
-alter vin dc = $&step
-op
-let d = v(core_outp) - v(core_outn)
-set a_plus = $&d
+* 50 ns of settling and 16 LO cycles, as in the trim
+let stop = 50e-9 + 16 / 826e6
+
+* code 0, IF at rest
+tran 5p $&stop 25n 15p
+let vout = v(outp) - v(outn)
 let pins = v(ifp) - v(ifn)
-set pins_plus = $&pins
-alter vin dc = -$&step
-op
-let d = v(core_outp) - v(core_outn)
-set a_minus = $&d
+wrdata offset_rest.txt vout pins
+
+* code 0, 4 mV at the source, about 2 mV at the pins
+alter vin dc = 4m
+tran 5p $&stop 25n 15p
+let vout = v(outp) - v(outn)
 let pins = v(ifp) - v(ifn)
-set pins_minus = $&pins
+wrdata offset_step.txt vout pins
 alter vin dc = 0
-op
-let d = v(core_outp) - v(core_outn)
-set a_zero = $&d
 
-* LO state b
-alter vlop dc = $&low
-alter vlon dc = $&high
-alter vin dc = $&step
-op
-let d = v(core_outp) - v(core_outn)
-set b_plus = $&d
-alter vin dc = -$&step
-op
-let d = v(core_outp) - v(core_outn)
-set b_minus = $&d
-alter vin dc = 0
-op
-let d = v(core_outp) - v(core_outn)
-set b_zero = $&d
-
-* code -32 and +31, input at zero, LO state b
+* code -32
 alter vcode5 dc = $&vdd_bench
-op
-let d = v(core_outp) - v(core_outn)
-set b_low = $&d
+tran 5p $&stop 25n 15p
+let vout = v(outp) - v(outn)
+let pins = v(ifp) - v(ifn)
+wrdata offset_low.txt vout pins
+
+* code +31
 alter vcode5 dc = 0
 alter vcode4 dc = $&vdd_bench
 alter vcode3 dc = $&vdd_bench
 alter vcode2 dc = $&vdd_bench
 alter vcode1 dc = $&vdd_bench
 alter vcode0 dc = $&vdd_bench
-op
-let d = v(core_outp) - v(core_outn)
-set b_high = $&d
-alter vlop dc = $&high
-alter vlon dc = $&low
-op
-let d = v(core_outp) - v(core_outn)
-set a_high = $&d
-alter vcode5 dc = $&vdd_bench
-alter vcode4 dc = 0
-alter vcode3 dc = 0
-alter vcode2 dc = 0
-alter vcode1 dc = 0
-alter vcode0 dc = 0
-op
-let d = v(core_outp) - v(core_outn)
-set a_low = $&d
-
-* input-referred figures
-* the source divides against the on-chip termination, so refer to the pins
-let slope = (($a_plus) - ($a_minus) - ($b_plus) + ($b_minus)) / (($pins_plus) - ($pins_minus))
-let vos_mv = (($a_zero) - ($b_zero)) / slope * 1e3
-let dac_span_mv = abs((($a_high) - ($b_high)) - (($a_low) - ($b_low))) / abs(slope) * 1e3
-echo "vos_mv = $&vos_mv"
-echo "dac_span_mv = $&dac_span_mv"
+tran 5p $&stop 25n 15p
+let vout = v(outp) - v(outn)
+let pins = v(ifp) - v(ifn)
+wrdata offset_high.txt vout pins
 .endc
 .end

@@ -99,3 +99,58 @@ def test_tester_header_is_typical_with_mismatch():
     assert "parameters_fet_tt.spice" in text
     assert ".option seed=7" in text and ".param MC_MM_SWITCH=1" in text
     assert ".temp 27" in text and ".param vdd=1.8" in text
+
+
+# ----------------------------------------------------------------------------
+# Tester options and the trimmed residual
+# ----------------------------------------------------------------------------
+
+CORNER_HEADER = "* run at ff\n.include models.spice\n.option seed=4 reltol=1e-4 method=gear\n.temp 70\n"
+
+
+def option_words(text):
+    return sorted(word for line in text.splitlines() if line.startswith(".option") for word in line.split()[1:])
+
+
+def test_tester_header_carries_the_corner_options():
+    tester = option_words(trim.tester_header(4, CORNER_HEADER))
+    corner = option_words(CORNER_HEADER)
+    assert tester == corner
+
+
+def test_tester_header_keeps_its_own_seed():
+    text = trim.tester_header(9, CORNER_HEADER)
+    assert "seed=9" in option_words(text) and "seed=4" not in option_words(text)
+
+
+def test_residual_parts_of_a_known_phasor():
+    step = cmath.exp(1j * 0.3) * 1e-4
+    # 0.3 LSB in phase and 2e-5 in quadrature at code 5, axis measured at code 21
+    trimmed = step * 0.3 + 1j * cmath.exp(1j * 0.3) * 2e-5
+    parts = trim.residual_parts(trimmed, trimmed + 16 * step, 5, 21, step)
+    assert parts["inphase"] == pytest.approx(0.3e-4, rel=1e-6)
+    assert parts["quadrature"] == pytest.approx(2e-5, rel=1e-6)
+    assert parts["held_code_cost_db"] == 0.0
+    assert parts["dac_step_drift"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("lsbs, shift", [(1.4, -1), (-2.6, 3)])
+def test_held_code_cost_when_the_corner_wants_another_code(lsbs, shift):
+    tester_step = 1e-4 + 0j
+    step = 1.25 * tester_step
+    trimmed = step * lsbs + 1e-6j
+    parts = trim.residual_parts(trimmed, trimmed - 16 * step, 3, -13, tester_step)
+    best = trimmed + shift * step
+    assert parts["held_code_cost_db"] == pytest.approx(20 * math.log10(abs(trimmed) / abs(best)))
+    assert parts["dac_step_drift"] == pytest.approx(1.25)
+
+
+def test_axis_reference_stays_in_range():
+    assert trim.axis_reference(20) == 4
+    assert trim.axis_reference(-32) == -16
+    assert trim.axis_reference(15) == 31
+
+
+def test_flat_dac_at_the_corner_is_refused():
+    with pytest.raises(trim.TrimError):
+        trim.residual_parts(1e-4 + 0j, 1e-4 + 0j, 0, 16, 1e-4 + 0j)

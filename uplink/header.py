@@ -19,8 +19,8 @@ def kit_root():
     return combined
 
 
-def header(process="tt", vdd=1.8, temp=27.0, res="typ", cap="typ", seed=None):
-    """Model lines of one corner; a seed turns the kit's mismatch on."""
+def header(process="tt", vdd=1.8, temp=27.0, res="typ", cap="typ", seed=None, options=""):
+    """Model lines of one corner; a seed turns the kit's mismatch on, options go on the .option line."""
     if process not in PROCESSES:
         raise ValueError(f"process {process!r} is not one of {', '.join(PROCESSES)}")
     if res not in LEVELS or cap not in LEVELS:
@@ -45,8 +45,9 @@ def header(process="tt", vdd=1.8, temp=27.0, res="typ", cap="typ", seed=None):
               f".include {combined}/corners/{process}/specialized_cells.spice",
               f".include {combined}/rescap/{rescap}.spice",
               f".include {combined}/rescap/{rescap}__lin.spice"]
-    if seed is not None:
-        lines.append(f".option seed={int(seed)}")
+    settings = ([f"seed={int(seed)}"] if seed is not None else []) + options.split()
+    if settings:
+        lines.append(".option " + " ".join(settings))
     lines += [f".temp {temp:g}", f".param vdd={vdd:g}"]
     return "\n".join(lines) + "\n"
 

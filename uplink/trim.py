@@ -181,8 +181,51 @@ def if_tones(wave, settle, window):
 # Command bench
 # ----------------------------------------------------------------------------
 
-def tester_header(seed):
-    return header(TESTER["process"], TESTER["vdd"], TESTER["temp"], seed=seed)
+def simulator_options(corner_text):
+    """Every .option setting of a corner header but the seed, so the tester solves the die alike."""
+    settings = []
+    for line in corner_text.splitlines():
+        words = line.split()
+        if words and words[0].lower() in (".option", ".options"):
+            settings += [word for word in words[1:] if not word.lower().startswith("seed=")]
+    return " ".join(settings)
+
+
+def tester_header(seed, corner_text=""):
+    return header(TESTER["process"], TESTER["vdd"], TESTER["temp"], seed=seed,
+                  options=simulator_options(corner_text))
+
+
+# ----------------------------------------------------------------------------
+# Residual after trim
+# ----------------------------------------------------------------------------
+
+def axis_reference(code):
+    """Second code for the DAC axis at the corner, 16 codes from the held one."""
+    return code + 16 if code + 16 < OFFSET else code - 16
+
+
+def residual_parts(trimmed, reference, code, reference_code, tester_step):
+    """In-phase and quadrature parts of the trimmed leakage on the corner's own DAC axis.
+
+    Also the cost of holding the tester's code at this corner, against the code that the
+    corner's own axis would choose, and the DAC step there over the tester's step.
+    """
+    step = (reference - trimmed) / (reference_code - code)
+    if abs(step) == 0:
+        raise TrimError("the DAC does not move the leakage at this corner")
+    unit = step / abs(step)
+    rotated = trimmed * unit.conjugate()
+    lsbs = rotated.real / abs(step)
+    shift = -round(lsbs)
+    shift = max(-OFFSET - code, min(OFFSET - 1 - code, shift))
+    best = trimmed + shift * step
+    return {
+        "inphase": abs(rotated.real),
+        "quadrature": abs(rotated.imag),
+        "held_code_cost_db": spectrum.db20(abs(trimmed) / abs(best)) if shift else 0.0,
+        "dac_step_drift": abs(step) / abs(tester_step),
+    }
 
 
 def main():
@@ -200,13 +243,16 @@ def main():
     log = []
 
     tester_path = folder / "tester_header.spice"
-    tester_path.write_text(tester_header(seed))
+    tester_path.write_text(tester_header(seed, corner_header.read_text()))
     tester = Bench(tester_path, netlist, root, folder, "tester", log)
     corner = Bench(corner_header, netlist, root, folder, "corner", log)
     try:
         code, trace = search(tester.leakage)
+        tester_step = (dict(trace)[16] - dict(trace)[-16]) / 32
         trimmed = corner.leakage(code)
         untrimmed = corner.leakage(0)
+        reference_code = axis_reference(code)
+        parts = residual_parts(trimmed, corner.leakage(reference_code), code, reference_code, tester_step)
         tones = corner.sideband(code)
     except (TrimError, spectrum.WaveformError) as error:
         print(f"trim: {error}", file=sys.stderr)
@@ -219,6 +265,10 @@ def main():
     print(f"leakage_dbc = {spectrum.db20(abs(trimmed) / sideband):.3f}")
     print(f"untrimmed_dbc = {spectrum.db20(abs(untrimmed) / sideband):.3f}")
     print(f"if_feedthrough_dbc = {spectrum.db20(abs(tones['if']) / sideband):.3f}")
+    print(f"inphase_dbc = {spectrum.db20(max(parts['inphase'], 1e-12) / sideband):.3f}")
+    print(f"quadrature_dbc = {spectrum.db20(max(parts['quadrature'], 1e-12) / sideband):.3f}")
+    print(f"held_code_cost_db = {parts['held_code_cost_db']:.3f}")
+    print(f"dac_step_drift = {parts['dac_step_drift']:.4f}")
     print(f"trim_gain_db = {spectrum.conversion_gain_db(sideband, IF_AVAILABLE_DBM):.3f}")
     return 0
 
