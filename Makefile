@@ -6,9 +6,9 @@ CONFIG  := signoff/upconverter.toml
 CORNERS := tt ss ff
 BLOCKS  := bias_gm lo_balun gilbert_core offset_dac output_stage
 
-.PHONY: all headers sizing sizing-check unit signoff test blocks record-dac-axis clean
+.PHONY: all headers gds sizing sizing-check unit signoff test blocks record-dac-axis record-core-caps clean
 
-all: headers sizing-check
+all: headers sizing-check gds
 
 # ----------------------------------------------------------------------------
 # Model headers for block testbenches
@@ -21,6 +21,14 @@ build/headers/ss.spice: uplink/header.py
 	mkdir -p $(@D) && $(PYTHON) -m uplink.header --process ss --vdd 1.7 --temp 0 --res high --cap high $@
 build/headers/ff.spice: uplink/header.py
 	mkdir -p $(@D) && $(PYTHON) -m uplink.header --process ff --vdd 1.9 --temp 70 --res low --cap low $@
+
+# ----------------------------------------------------------------------------
+# Layout of the Gilbert core
+# ----------------------------------------------------------------------------
+gds: build/gds/gilbert_core.gds
+
+build/gds/gilbert_core.gds: layout/gilbert_core.py layout/devices.tcl
+	$(PYTHON) layout/gilbert_core.py
 
 # ----------------------------------------------------------------------------
 # gm/ID tables

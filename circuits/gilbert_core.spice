@@ -17,10 +17,9 @@ Xifp dacp ifp tail tail sky130_fd_pr__nfet_01v8 w=400 l=1 nf=20
 + ad=116 as=116 pd=800.58 ps=800.58
 Xifn dacn ifn tail tail sky130_fd_pr__nfet_01v8 w=400 l=1 nf=20
 + ad=116 as=116 pd=800.58 ps=800.58
-* The p-well junction is carried as its capacitance only, because the kit's pw2dn
-* diode stalls ngspice's transient with a vanishing timestep.
-Cwell_tail tail vdd 450f ; p-well junction estimate, 1600 um2 and 170 um of edge
-Xdnw   vss  vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=2500 perim=210
+* The p-well junction and the deep n-well diode are not in this netlist. The
+* extracted layout carries the p-well to deep n-well capacitance, and Magic
+* draws no ps2dn diode outside a photodiode, so LVS could not match one.
 
 * ---------------------------------------------------------------- tail mirror
 * gm/ID 18, L 0.5, 1.48 uA/um (gmid_nfet_01v8_tt), saturated with 0.18 V across it
@@ -84,14 +83,5 @@ Xq4 outn lop dacn vss sky130_fd_pr__nfet_01v8 w=63 l=0.3 nf=6
 * 650 ohm, W 2.85 keeps the body at 0.18 mA/um at the 0.5 mA mean current
 Xrlp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=4.44
 Xrln vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=4.44
-
-* ---------------------------------------------------------------- wiring
-* wire estimates
-Cwire_lop  lop  vss 30f
-Cwire_lon  lon  vss 30f
-Cwire_outp outp vss 30f
-Cwire_outn outn vss 30f
-Cwire_dacp dacp vss 20f
-Cwire_dacn dacn vss 20f
 
 .ends gilbert_core
