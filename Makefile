@@ -68,3 +68,8 @@ clean:
 # leakage phasor at codes -32, 0, +31 at tt without mismatch (recorded run)
 record-dac-axis:
 	$(PYTHON) -m uplink.dac_axis build/dac_axis
+
+# ground and mutual capacitance of dacp, dacn, lop and lon, extracted (recorded run)
+record-core-caps: gds
+	signoff extract signoff/gilbert_core.toml gilbert_core
+	$(PYTHON) -m uplink.core_caps build/extracted/gilbert_core.spice

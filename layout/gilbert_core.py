@@ -260,7 +260,9 @@ class Channel:
         self.span = {}
 
     def bus_y(self, net):
-        return self.y + 0.6 + BUS_PITCH * self.nets.index(net)
+        level = next(index for index, entry in enumerate(self.nets)
+                     if net == entry or net in entry)
+        return self.y + 0.6 + BUS_PITCH * level
 
     def reach(self, net, x):
         low, high = self.span.get(net, (x, x))
@@ -330,11 +332,13 @@ def contact_ring(layout, net, outer, inner):
 # Rows from the bottom: IF termination and enable logic, tail mirror (two
 # rows), IF pair and replica over deep n-well, switching quad with its gate
 # bias, loads, bleed mirror. Each channel between rows holds metal4 buses.
+# lop and lon share one level, left and right of the centre line, so that
+# both LO lines cross the same wires and see the same capacitance.
 CHANNEL_NETS = {
     "bottom": ["vss", "vcm_if", "ifp", "ifn", "en", "enb", "ib", "nrep"],
     "tail":   ["tail", "nref", "nrep", "vcm_if", "ifp", "ifn"],
-    "quad":   ["vdd", "vss", "lop", "lon", "dacp", "dacn"],
-    "load":   ["vss", "lop", "lon", "vb_quad", "outp", "outn"],
+    "quad":   ["vdd", "vss", ("lop", "lon"), "dacp", "dacn"],
+    "load":   ["vss", ("lop", "lon"), "vb_quad", "outp", "outn"],
     "bleed":  ["vdd", "dacp", "dacn", "ib_bleed", "en", "enb"],
 }
 TRUNKS = [
@@ -553,8 +557,9 @@ def build():
     y = load_top + ROW_GAP + cell["rload"].height / 2
     strips = [layout.place("rload", x, y) for x in (-7.2, -2.4, 2.4, 7.2)]
     for strip in strips:
-        ring = strip.strap("vss", None, -0.4, 0.4, x0=-11.5, x1=9.5)
-    channels["load"].drop("vss", ring, -11.2)
+        ring = strip.strap("vss", None, -0.4, 0.4, x0=-11.5, x1=11.5)
+    for x in (-11.2, 11.2):
+        channels["load"].drop("vss", ring, x)
     for (first, second), level, net in (((0, 2), (-3.05, -2.2), "load_p"),
                                         ((1, 3), (-1.95, -1.165), "load_n")):
         for index in (first, second):
