@@ -453,7 +453,9 @@ def build():
     channels["tail"].drop("nref", reference, 0.0)
 
     # ---------------------------------------------------------------- IF pair over deep n-well
-    # Common centroid, A B B A over B A A B with a dummy at each end of a row
+    # Common centroid, A B B A over B A A B with a dummy at each end of a row.
+    # Each drain strap lies next to its own gate line, dacp at the top and dacn
+    # at the bottom, so the two drains see the same coupling to the IF inputs.
     names = ["if_dummy", "if_unit", "if_unit", "if_unit", "if_unit", "if_dummy"]
     lower_y = tail_channel + ROW_GAP + 1.6 + 1.5 + cell["if_unit"].height / 2
     upper_y = lower_y + cell["if_unit"].height + 1.0
@@ -463,19 +465,19 @@ def build():
         reach = (devices[0].left, devices[-1].right)
         for device, role in zip(devices, roles):
             if role == "D":
-                lines["tail"].append(device.strap("tail", "all", -4.6, -2.4, ring=True,
+                lines["tail"].append(device.strap("tail", "all", -1.1, 1.1, ring=True,
                                                   x0=reach[0], x1=reach[1]))
                 pads = [device.box(b) for b in device.cell.top]
                 ring = [device.box(b) for b in device.cell.ring]
                 layout.rect("m1", ring[0][0], pads[0][1], ring[1][2], pads[0][3], "tail")
                 continue
-            lines["tail"].append(device.strap("tail", "even", -4.6, -2.4, ring=True,
+            lines["tail"].append(device.strap("tail", "even", -1.1, 1.1, ring=True,
                                               x0=reach[0], x1=reach[1]))
             if role == "A":
                 lines["dacp"].append(device.strap("dacp", "odd", 2.4, 4.6, x0=reach[0], x1=reach[1]))
                 lines["ifp"].append(device.gate("ifp", "top", x0=reach[0], x1=reach[1]))
             else:
-                lines["dacn"].append(device.strap("dacn", "odd", -1.0, 1.0, x0=reach[0], x1=reach[1]))
+                lines["dacn"].append(device.strap("dacn", "odd", -4.6, -2.4, x0=reach[0], x1=reach[1]))
                 lines["ifn"].append(device.gate("ifn", "bottom", x0=reach[0], x1=reach[1]))
     array = (reach[0], lower_y - cell["if_unit"].height / 2, reach[1],
              upper_y + cell["if_unit"].height / 2)
