@@ -2,13 +2,13 @@
 # Makefile   Build, tests and sign-off of the up-converter
 # ----------------------------------------------------------------------------
 PYTHON  ?= python3
-CONFIG  := signoff/upconverter.toml
+CONFIGS := signoff/gilbert_core.toml signoff/upconverter.toml
 CORNERS := tt ss ff
 BLOCKS  := bias_gm lo_balun gilbert_core offset_dac output_stage
 
-.PHONY: all headers sizing sizing-check unit signoff test blocks record-dac-axis crossings clean
+.PHONY: all headers gds sizing sizing-check unit signoff test blocks record-dac-axis record-core-caps crossings clean
 
-all: headers sizing-check
+all: headers sizing-check gds
 
 # ----------------------------------------------------------------------------
 # Model headers for block testbenches
@@ -21,6 +21,14 @@ build/headers/ss.spice: uplink/header.py
 	mkdir -p $(@D) && $(PYTHON) -m uplink.header --process ss --vdd 1.7 --temp 0 --res high --cap high $@
 build/headers/ff.spice: uplink/header.py
 	mkdir -p $(@D) && $(PYTHON) -m uplink.header --process ff --vdd 1.9 --temp 70 --res low --cap low $@
+
+# ----------------------------------------------------------------------------
+# Layout of the Gilbert core
+# ----------------------------------------------------------------------------
+gds: build/gds/gilbert_core.gds
+
+build/gds/gilbert_core.gds: layout/gilbert_core.py layout/devices.tcl
+	$(PYTHON) layout/gilbert_core.py
 
 # ----------------------------------------------------------------------------
 # gm/ID tables
@@ -40,7 +48,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	signoff run $(CONFIG); status=$$?; \
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Run time of each bench (single-thread runs, summed):"; $(PYTHON) -m uplink.cputime build/signoff/upconverter/spec || status=1; \
 	echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
@@ -74,3 +82,8 @@ crossings:
 # leakage phasor at codes -32, 0, +31 at tt without mismatch (recorded run)
 record-dac-axis:
 	$(PYTHON) -m uplink.dac_axis build/dac_axis
+
+# ground and mutual capacitance of dacp, dacn, lop and lon, extracted (recorded run)
+record-core-caps: gds
+	signoff extract signoff/gilbert_core.toml gilbert_core
+	$(PYTHON) -m uplink.core_caps build/extracted/gilbert_core.spice
