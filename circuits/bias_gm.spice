@@ -41,9 +41,11 @@ Xsoff   kick     enb      vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 .ends bias_gm_loop
 
 * ============================================================================
-* Bias block
+* Bias block, regulator loop open
 * ============================================================================
-.subckt bias_gm vdd vss en enb ib_balun ib_core ib_bleed ib_dac ib_outp ib_outn vptat vcm_if vb_lo vb_quad
+* The regulator's sense input is a port of its own, so the cmloop bench can break
+* the loop at the running operating point. bias_gm below joins it to vcm_if.
+.subckt bias_gm_open vdd vss en enb ib_balun ib_core ib_bleed ib_dac ib_outp ib_outn vptat vcm_sense vcm_if vb_lo vb_quad
 
 * enable inverter
 Xinvp   enb      en       vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the enb port
@@ -73,7 +75,7 @@ Xrtail  rtail    vss      vss       sky130_fd_pr__res_high_po w=1.41 l=52 ; 12.3
 
 * common-mode amplifier
 Xatail  atail    nbias    vss   vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 1:1 with Xnbias
-Xafb    adiode   vcm_if   atail vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; gm/ID 16 at 10 uA
+Xafb    adiode   vcm_sense atail vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; gm/ID 16 at 10 uA
 Xain    agate    vref     atail vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; gm/ID 16 at 10 uA
 Xaload  adiode   adiode   vdd   vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; gm/ID 13 at 10 uA
 Xaout   agate    adiode   vdd   vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; gm/ID 13 at 10 uA
@@ -119,4 +121,11 @@ Cwire_outp  ib_outp  vss 30f
 Cwire_outn  ib_outn  vss 30f
 Cwire_cm    vcm_if   vss 40f
 Cwire_quad  vb_quad  vss 40f
+.ends bias_gm_open
+
+* ============================================================================
+* Bias block
+* ============================================================================
+.subckt bias_gm vdd vss en enb ib_balun ib_core ib_bleed ib_dac ib_outp ib_outn vptat vcm_if vb_lo vb_quad
+Xopen   vdd vss en enb ib_balun ib_core ib_bleed ib_dac ib_outp ib_outn vptat vcm_if vcm_if vb_lo vb_quad bias_gm_open
 .ends bias_gm
