@@ -87,7 +87,10 @@ Xpass   vcm_if   agate    vdd   vdd sky130_fd_pr__pfet_01v8 w=600 l=0.3 nf=120 a
 Xpoffa  agate    en       vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum
 * vcm_if is held at vss in standby, so leakage cannot charge the coupling capacitors toward vdd.
 Xnoffc  vcm_if   enb      vss   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum
-Xsink   vcm_if   nbias    vss   vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 mult=3 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 60 uA keeps Xpass biased
+* The sink is 240 uA, not 60 uA. With a source AC-coupled by 1 nF a pin, vcm_if sees
+* 50 ohm in series with 2 nF, and at 60 uA the pass device's gm left the loop 33 degrees
+* of margin at ss. The higher gm moves the crossover to where that load is resistive.
+Xsink   vcm_if   nbias    vss   vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 mult=12 m=12 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 12:1 with Xnbias
 Xccm    vcm_if   vss      sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pF bypass
 * Miller capacitor across the pass device: without it the loop of the amplifier and the
 * pass device has two slow poles and vcm_if oscillates at about 0.7 V peak to peak.

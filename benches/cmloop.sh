@@ -1,0 +1,17 @@
+#!/bin/sh
+# ----------------------------------------------------------------------------
+# cmloop.sh   Runs the IF common-mode loop deck on the netlist under test
+# ----------------------------------------------------------------------------
+# The deck instantiates the inner subcircuit bias_gm_open, which a plain deck
+# bench cannot bring in, so the netlist is included here.
+set -e
+deck="$PWD/benches/cmloop.sp"
+cd "$SIGNOFF_DIR"
+{
+  head -n 1 "$deck"
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $SIGNOFF_NETLIST"
+  tail -n +2 "$deck"
+} > cmloop_run.sp
+ngspice -b cmloop_run.sp > cmloop_run.log 2>&1
+grep -E '^[a-z_]+ = [-+0-9.eE]+$' cmloop_run.log
