@@ -6,7 +6,7 @@ CONFIG  := signoff/upconverter.toml
 CORNERS := tt ss ff
 BLOCKS  := bias_gm lo_balun gilbert_core offset_dac output_stage
 
-.PHONY: all headers sizing sizing-check unit signoff test blocks record-dac-axis clean
+.PHONY: all headers sizing sizing-check unit signoff test blocks record-dac-axis record-quad-headroom clean
 
 all: headers sizing-check
 
@@ -60,3 +60,9 @@ clean:
 # leakage phasor at codes -32, 0, +31 at tt without mismatch (recorded run)
 record-dac-axis:
 	$(PYTHON) -m uplink.dac_axis build/dac_axis
+
+# IF pair headroom at the LO crossing, 20 mismatch samples at ss and ff (recorded run)
+record-quad-headroom:
+	for corner in ss_1v70_0C ff_1v90_70C; do \
+	  signoff sim records/records.toml quad_headroom --corner $$corner --samples 20 --out build/rec_quad_$$corner -j 2 || exit 1; \
+	done
