@@ -2,8 +2,8 @@
 * cmloop.sp   IF common-mode regulator loop gain, broken at the sense input
 * ----------------------------------------------------------------------------
 * The loop is closed for DC through lbreak and opened for AC by cinject, so the
-* operating point is the running one. A dead loop would read a small gain with no
-* crossover, or none at all, so the operating point is checked before the margin.
+* operating point is the running one. A regulator that is off or pinned reads a
+* small loop gain, so the operating point is checked as well as the crossover.
 * benches/cmloop.sh runs this deck on the netlist under test, which holds bias_gm_open.
 
 .param c_if     = 1u
@@ -40,6 +40,7 @@ rifp ifp_src  if_mid  50
 rifn ifn_src  if_mid  50
 rmid if_mid   0       {r_if_mid}
 
+* running state
 .nodeset v(xbias.pgate)=0.7 v(xbias.ngate)=0.66 v(xbias.nbias)=0.72 v(vcm_if)=1.0 v(sense)=1.0 v(xbias.agate)=0.9
 
 .control

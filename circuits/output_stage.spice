@@ -40,8 +40,9 @@ Xrload   sw    dcs   vss  sky130_fd_pr__res_high_po w=5.73 l=3.3
 Xmsf     vdd   dcs   src  src  sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=40 ad=81.2 as=81.2 pd=583.2 ps=583.2
 
 * well estimate, 30 x 12 um p-well in a 36 x 18 um deep n-well
-* The p-well junction is carried as its capacitance only, because the kit's pw2dn
-* diode stalls ngspice's transient with a vanishing timestep.
+* The p-well junction is carried as its capacitance only. With the kit's pw2dn
+* diode on both output sides the whole-macro transient stops near 100 ns with a
+* vanishing timestep, though one side alone runs.
 Cwell_src src   vdd   120f ; p-well junction estimate, 360 um2 and 84 um of edge
 Xddnw    vss   vdd   sky130_fd_pr__model__parasitic__diode_ps2dn area=650 perim=108
 
