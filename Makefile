@@ -6,7 +6,7 @@ CONFIGS := signoff/gilbert_core.toml signoff/upconverter.toml
 CORNERS := tt ss ff
 BLOCKS  := bias_gm lo_balun gilbert_core offset_dac output_stage
 
-.PHONY: all headers gds sizing sizing-check unit signoff test blocks record-dac-axis record-core-caps crossings clean
+.PHONY: all headers gds sizing sizing-check unit signoff test blocks record-dac-axis record-core-caps record-quad-headroom crossings clean
 
 all: headers sizing-check gds
 
@@ -87,3 +87,9 @@ record-dac-axis:
 record-core-caps: gds
 	signoff extract signoff/gilbert_core.toml gilbert_core
 	$(PYTHON) -m uplink.core_caps build/extracted/gilbert_core.spice
+
+# IF pair headroom at the LO crossing, 20 mismatch samples at ss and ff (recorded run)
+record-quad-headroom:
+	for corner in ss_1v70_0C ff_1v90_70C; do \
+	  signoff sim records/records.toml quad_headroom --corner $$corner --samples 20 --out build/rec_quad_$$corner -j 2 || exit 1; \
+	done
