@@ -54,7 +54,15 @@ def test_gain_of_a_known_sideband(tmp_path, monkeypatch, capsys):
     vout = amplitude * np.cos(2 * math.pi * 836e6 * time) + 0.01 * amplitude * np.cos(2 * math.pi * 826e6 * time)
     core = 1.5 + 0.1 * np.cos(2 * math.pi * 1652e6 * time)
     quad = 0.45 + 0.05 * np.cos(2 * math.pi * 1652e6 * time)
-    write(tmp_path / "gain.txt", {"time": time, "vout": vout, "core_cm": core, "quad_p": quad, "quad_n": quad})
+    tail = 0.2 + 0.0 * time
+    # lop 1 dB above lon, 2 degrees off antiphase, 10 mV of LO common mode besides
+    lo_p = 1.2 + 0.25 * 10 ** (0.5 / 20) * np.cos(2 * math.pi * 826e6 * time + math.radians(1))
+    lo_n = 1.2 - 0.25 * 10 ** (-0.5 / 20) * np.cos(2 * math.pi * 826e6 * time - math.radians(1))
+    lo_p += 0.01 * np.cos(2 * math.pi * 826e6 * time + 0.3)
+    lo_n += 0.01 * np.cos(2 * math.pi * 826e6 * time + 0.3)
+    core_diff = 0.2 * np.cos(2 * math.pi * 836e6 * time) + 0.02 * np.cos(2 * math.pi * 10e6 * time)
+    write(tmp_path / "gain.txt", {"time": time, "vout": vout, "core_cm": core, "quad_p": quad, "quad_n": quad,
+                                  "core_diff": core_diff, "lo_p": lo_p, "lo_n": lo_n, "if_tail": tail})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_F_RF", "836e6")
     post.gain()
@@ -63,6 +71,32 @@ def test_gain_of_a_known_sideband(tmp_path, monkeypatch, capsys):
     assert result["lo_tone_with_if_dbc"] == pytest.approx(-40.0, abs=0.1)
     assert result["ripple_2lo_mv"] == pytest.approx(100.0, rel=0.01)
     assert result["quad_source_min_v"] == pytest.approx(0.40, abs=1e-3)
+    assert result["if_pair_vds_min_v"] == pytest.approx(0.20, abs=1e-3)
+    # the common mode adds to both lines, so the expected balance is worked out on phasors
+    common = 0.01 * np.exp(0.3j)
+    line_p = 0.25 * 10 ** (0.5 / 20) * np.exp(1j * math.radians(1)) + common
+    line_n = -0.25 * 10 ** (-0.5 / 20) * np.exp(-1j * math.radians(1)) + common
+    assert result["lo_imbalance_db"] == pytest.approx(20 * math.log10(abs(line_p) / abs(line_n)), abs=0.02)
+    assert result["lo_phase_error_deg"] == pytest.approx(math.degrees(np.angle(line_p / -line_n)), abs=0.05)
+    assert result["lo_common_mode_mv"] == pytest.approx(abs(line_p + line_n) / 2 * 1e3, abs=0.1)
+    assert result["core_if_dbc"] == pytest.approx(-20.0, abs=0.1)
+    assert result["lo_swing_v"] == pytest.approx(0.25 * (10 ** (0.025) + 10 ** (-0.025)), rel=0.01)
+
+
+def test_lo_imbalance_sign_follows_the_larger_line(tmp_path, monkeypatch, capsys):
+    time = np.arange(0, 700e-9 + 1e-12, 10e-12)
+    columns = {"time": time, "vout": 0.1 * np.cos(2 * math.pi * 836e6 * time), "core_cm": 1.5 + 0 * time,
+               "quad_p": 0.5 + 0 * time, "quad_n": 0.5 + 0 * time, "if_tail": 0.2 + 0 * time,
+               "core_diff": 0.1 * np.cos(2 * math.pi * 836e6 * time) + 1e-3 * np.cos(2 * math.pi * 10e6 * time),
+               "lo_p": 1.2 + 0.2 * np.cos(2 * math.pi * 826e6 * time),
+               "lo_n": 1.2 - 0.3 * np.cos(2 * math.pi * 826e6 * time + math.radians(3))}
+    write(tmp_path / "gain.txt", columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_F_RF", "836e6")
+    post.gain()
+    result = figures(capsys)
+    assert result["lo_imbalance_db"] == pytest.approx(20 * math.log10(0.2 / 0.3), abs=0.05)
+    assert result["lo_phase_error_deg"] == pytest.approx(-3.0, abs=0.1)
 
 
 def test_coherent_windows():
