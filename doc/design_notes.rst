@@ -38,6 +38,19 @@ Each failure below was met in block or whole-macro ngspice runs.
    The kit's model gives "Pclm is not positive" for pfet_01v8 at L 20 um at ss. Fix: every pfet at
    L 8 um or less.
 
+1.7 IF pair headroom short at ss with the first vb_quad stack
+   With 15 kohm of headroom resistor the gain bench read an IF pair headroom of 0.196 V at the LO
+   crossing at ss, 1.7 V, 0 C (schematic, 836 MHz), under the 0.2 V planned. Fix: 17 kohm, which
+   adds 40 mV.
+
+1.8 Common-mode regulator margin with an AC-coupled IF source
+   The first cmloop runs gave 35.9, 33.4 and 39.6 degrees at tt, ss and ff with the IF coupled through
+   1 nF a pin, crossing over at 0.7 to 1.1 MHz, where 50 ohm in series with 2 nF still looks
+   capacitive and the pass device's gm was low. A nulling resistor of 3 to 30 kohm alone reached at
+   most 46.8 degrees and cost the floating case its margin. Fix: the regulator's sink raised from 60
+   to 240 uA, which puts the crossover at 1.5 to 2.3 MHz and the margin at 52.9 to 59.8 degrees
+   (schematic), for about 0.18 mA.
+
 2. Gilbert core and offset DAC
 ==============================
 
@@ -96,6 +109,16 @@ Each failure below was met in block or whole-macro ngspice runs.
    both pins moved together and the sideband read 86 dB below the IF. Fix: the same sign on both
    sources, as in the gain bench.
 
+3.7 Loop bench swamped by its injection capacitor
+   A 1 F injection capacitor in the cmloop bench swamped the matrix at GHz, and one trial read a false
+   0 degree margin. Fix: 1 uF, still far above the sense gate's capacitance.
+
+3.8 pw2dn diodes of the two output stages stall together
+   The kit's pw2dn diode ran in the whole macro in the offset DAC's well (gain bench at tt, 7.02 dB),
+   and in one output stage's well alone, but with both output stages' wells the transient stopped at
+   98 ns at tt and 185 ns at 1.7 V and 70 C with a vanishing time step. Fix: the DAC carries the kit
+   diode and the output stages keep their estimates.
+
 3.6 Offset bench read the source, not the pins
    The first offset bench divided by the source voltage, which the on-chip termination halves, and
    reported a DAC span of 38.8 mV. Fix: the slope is taken against the pin voltage.
@@ -114,3 +137,23 @@ Each failure below was met in block or whole-macro ngspice runs.
 
 4.3 Output-stage load switch leaked
    The load switch at L 0.15 leaked 0.6 uA a side at ff, 70 C. Fix: W 80, L 0.3 (0.2 nA a side).
+
+5. Layout of the Gilbert core
+=============================
+
+5.1 Metal1 area on the gate contacts
+   Magic's generator leaves a small contact pad on each gate finger, under the 0.083 um2 metal1 area
+   rule, and the first layout left the unused side's pads alone (87 errors in Magic). Fix: every
+   gate-contact row is joined with metal1 on both sides.
+
+5.2 N-well notches in the bleed row
+   The n-well fill between the PMOS devices followed the short inverter's height and left notches
+   beside the taller bleed cells (nwell.2a, hvi.5). Fix: the fill follows the bleed cells' height.
+
+5.3 LO lines 0.92 fF apart to ground
+   lop and lon ran on buses of different levels and a vss stub crossed only lop. Fix: both share one
+   bus level, left and right of the centre, with symmetric vss stubs.
+
+5.4 dacp and dacn 7.7 fF apart in total
+   The dacp strap lay beside the ifp gate line while the dacn strap sat in the middle of the row.
+   Fix: each strap lies beside its own IF gate line and the tail takes the middle.

@@ -117,16 +117,162 @@ that is run by hand, and its figure is given in the table.
      - Balun load drop held to 0.60 V at high resistors, LO common mode at
        least 1.10 V at ss.
      - Gain bench prints ``quad_source_min_v`` at every corner.
+
+2. Review of the first cut
+==========================
+
+The first cut was run outside its three corners and its waveforms were read.
+Each finding is listed below with the same columns. Figures marked schematic
+or extracted name the netlist of the Gilbert core in that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - 11
-     - An IF source AC-coupled by 1 nF per pin, which the pin table allowed,
-       starts discharged after sleep. The IF common mode must charge 2 nF to
-       0.9 V, which takes about 6 us from a 0.3 mA bias, against the 2 us wake
-       limit. Benches that start from the operating point cannot see it.
+     - The gain read -3.2 dB at ff, 1.7 V, 70 C and 1.5 dB at ss, 1.7 V,
+       70 C. The quad gates sat at vdd less the balun drop while the IF pair's
+       gate was held near 1.0 V, so every volt of supply lost came out of the
+       IF pair, which kept 0.08 V.
      - serious
-     - The largest coupling capacitor is stated as 1 nF per pin. The IF
-       common-mode driver is a PMOS pass device under an amplifier, which
-       sources up to about 20 mA while vcm_if is low, and vcm_if is held at vss
-       in standby so the charge always starts from 0 V. An NMOS follower was
-       not possible, because its gate would need about 1.75 V at ss.
-     - ``wake_time`` row: the wake bench couples the IF through 1 nF per pin,
+     - The quad gates are AC-coupled from the balun by 2 pF and biased through
+       20 kohm from ``vb_quad``. bias_gm makes ``vb_quad`` from one 20 uA
+       current through a copy of the tail resistor, a 17 kohm headroom
+       resistor and one quad-density diode.
+     - ``conversion_gain_low_supply_hot`` row at ss and ff, and
+       ``if_pair_vds_min_v`` printed by the gain bench at every corner.
+   * - 12
+     - The IF common-mode regulator had oscillated until a Miller capacitor
+       was added, and no row showed its stability.
+     - serious
+     - ``cmloop`` bench, loop broken at the regulator's sense input with the
+       real core and both IF sources. The first bench run showed 33 to 40
+       degrees with the AC-coupled source, so the regulator's sink was raised
+       from 60 to 240 uA.
+     - ``if_cm_loop_phase_margin`` row at every corner, and unit tests that
+       run the bench with the macro and the pass device held off (failing
+       value expected).
+   * - 13
+     - The offset bench drove the quad gates from two ideal sources through
+       270 ohm in place of the balun.
+     - serious
+     - The offset and DAC span come from four LO-only transients of the whole
+       macro: code 0 at rest, code 0 with about 2 mV at the IF pins, and codes
+       -32 and +31.
+     - ``if_offset_sigma`` and ``dac_span`` rows, and unit tests of the
+       measurement with a known slope and offset, a sign-swapped axis, a
+       quadrature part, an input that never reached the pins and a garbled or
+       missing run.
+   * - 14
+     - Every die trimmed to a code near zero and was left with a part in
+       quadrature with the DAC, -38.0, -36.7 and -35.3 dBc worst at tt, ss and
+       ff.
+     - serious
+     - The AC-coupled quad gates and the balun rework of finding 15 lowered
+       the LO common mode on the quad sources. The core is drawn with dacp and
+       dacn matched.
+     - ``carrier_leakage`` row with the extracted core, and ``inphase_dbc``
+       and ``quadrature_dbc`` printed by the trim bench for every die.
+   * - 15
+     - The balun's grounded gate was decoupled by 2 pF, so lop and lon
+       differed by 2.8 dB and 7 degrees, the swing was 0.29 to 0.40 V, and 30
+       to 40 mV of LO common mode reached the quad gates.
+     - moderate
+     - See the LO path in the design notes.
+     - Gain bench prints ``lo_swing_v``, ``lo_imbalance_db``,
+       ``lo_phase_error_deg``, ``lo_common_mode_mv`` and ``core_if_dbc``, and
+       the stretch row ``if_feedthrough``.
+   * - 16
+     - The trim's tester header had no reltol or integration method, while
+       every corner run carried ``reltol=1e-4 method=gear``.
+     - moderate
+     - The tester header copies every option of the corner's header but the
+       seed.
+     - Unit tests that compare the options of the two headers.
+   * - 17
+     - The DAC span read 13.8, 16.6 and 20.3 mV at ss, tt and ff, a drift of
+       0.83 and 1.22 against 0.91 and 1.14 for absolute temperature alone.
+     - moderate
+     - Not changed in the circuit. The trim bench measures the DAC step at
+       each corner against the tester's step for the same die
+       (``dac_step_drift``) and the cost of holding the tester's code against
+       the code that the corner's own axis would choose
+       (``held_code_cost_db``).
+     - Trim bench, every die at every corner.
+   * - 18
+     - With all five isolated p-wells as the kit's pw2dn diode the transient
+       stalled near 9.5 ns.
+     - moderate
+     - The kit diode was tried well by well in the gain bench at tt. It runs in
+       the offset DAC and is kept there. The output stage's two wells stall
+       together, so they keep their estimates. The drawn core takes its p-well
+       capacitance from extraction.
+     - The pending list names each estimate that remains.
+
+3. Review of the revision
+=========================
+
+The revision of the plan was reviewed once more by reading and arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - At enable each 2 pF coupling capacitor had to move about 7.5 pC from a
+       20 uA branch, and the grounded balun gate settled about 170 ns after
+       the driven one.
+     - serious
+     - ``vb_quad`` and the quad gates are pulled to vdd in standby, where the
+       balun outputs also rest, so the coupling capacitors hold nearly the
+       same voltage asleep and awake and need no buffer. The grounded gate's
+       bias resistor matches the driven gate's time constant.
+     - ``wake_time`` row from zero bias with the IF coupled through 1 nF a
+       pin.
+   * - 20
+     - A replica stack with a tail current sink at the bottom and the IF
+       replica's gate pinned at vcm_if sets its current twice.
+     - serious
+     - One mirrored 20 uA current sets the stack, and every other element in
+       it is a resistor or a diode.
+     - ``if_pair_vds_min_v`` from the gain bench, and the recorded run
+       ``make record-quad-headroom``: 20 mismatch samples on the schematic,
+       least 0.235 V at ss and 0.307 V at ff.
+   * - 21
+     - A smaller IF pair raises the offset sigma and with it the drift term of
+       the leakage budget.
+     - serious
+     - The IF pair keeps its 400 um2 a device (sigma about 0.3 mV).
+     - ``if_offset_sigma`` row and ``carrier_leakage`` row.
+   * - 22
+     - Table 4.3 of the plan took an LO amplitude of 0.6 V while the revision
+       targeted 0.45 V.
+     - moderate
+     - The swing is judged on the measured leakage parts.
+     - ``inphase_dbc`` and ``quadrature_dbc`` from the trim bench, and the
+       ``carrier_leakage`` row.
+   * - 23
+     - Two board capacitors of 1 nF at the IF pins must be lifted about 0.9 V
+       at enable, which a 20 uA branch supplies in 90 us.
+     - serious
+     - None needed in this revision. The IF common-mode driver is a PMOS pass
+       device under an amplifier, which sources up to about 20 mA while vcm_if
+       is low, vcm_if is held at vss in standby so the charge always starts
+       from 0 V, and 1 nF a pin is stated as the largest coupling capacitor.
+     - ``wake_time`` row: the wake bench couples the IF through 1 nF a pin,
        discharged at the start.
+   * - 24
+     - The CPU table left out the offset bench of LO-only transients.
+     - moderate
+     - The CPU table is renewed from the CI run.
+     - CPU table in the README.
