@@ -34,7 +34,7 @@ Xm1      an    gp    t1   t1   sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=8  ad=17.4
 Xm2      ap    gn    t1   t1   sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=8  ad=17.4 as=17.4 pd=124.64 ps=124.64
 
 * ----------------------------------------------------------------------------
-* Limiting stage, 2.4 mA
+* Limiting stage, 2.0 mA
 * ----------------------------------------------------------------------------
 
 * The splitter's outputs drive this pair directly. Its input is nearly balanced and
@@ -65,14 +65,14 @@ Cwell_t2 t2    vdd   60f ; p-well junction estimate, 14 x 10 um
 Xddnw    vss   vdd   sky130_fd_pr__model__parasitic__diode_ps2dn area=720 perim=116
 
 * ----------------------------------------------------------------------------
-* Tail mirror, 20 uA to 1.2 and 2.4 mA
+* Tail mirror, 20 uA to 1.2 and 2.0 mA
 * ----------------------------------------------------------------------------
 
 * Unit W 2, L 0.5 at 10 uA/um. The small units keep the tail capacitance near
 * 0.1 pF, so the splitter's tail stays put at the LO rate.
 Xmdiode  ib    ib    vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xmtail1  t1    ib    vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=60 m=60
-Xmtail2  t2    ib    vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=120 m=120
+Xmtail2  t2    ib    vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=100 m=100
 
 * ----------------------------------------------------------------------------
 * Enable
