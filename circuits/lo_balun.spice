@@ -16,11 +16,11 @@ Xrterm2  lo    vss   vss  sky130_fd_pr__res_high_po w=5.73 l=0.48
 Xcin     lo    gp    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 Xcgnd    gn    vss   sky130_fd_pr__cap_mim_m3_1 w=72   l=72
 
-* gate bias
-* The grounded gate's resistor keeps its RC equal to the driven gate's (about 45 ns).
-* A gate left behind at enable steers both tails to one side until it catches up.
+* gate bias, 21.4 and 4.25 kohm
+* The grounded gate's resistor sets its RC equal to the driven gate's, 44 ns with
+* 2 pF against 10.4 pF. A gate left behind at enable steers the tails to one side.
 Xrbp     vb_lo gp    vss  sky130_fd_pr__res_high_po w=0.35 l=20.5
-Xrbn     vb_lo gn    vss  sky130_fd_pr__res_high_po w=0.35 l=4.4
+Xrbn     vb_lo gn    vss  sky130_fd_pr__res_high_po w=0.35 l=3.3
 
 * ----------------------------------------------------------------------------
 * Splitter stage, 1.2 mA
