@@ -14,4 +14,4 @@ cd "$SIGNOFF_DIR"
   tail -n +2 "$deck"
 } > cmloop_run.sp
 ngspice -b cmloop_run.sp > cmloop_run.log 2>&1
-grep -E '^[a-z_]+ = [-+0-9.eE]+$' cmloop_run.log
+grep -E '^[a-z_0-9]+ = [-+0-9.eE]+$' cmloop_run.log

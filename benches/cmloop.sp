@@ -33,7 +33,10 @@ xoutn  vdd 0 en enb ib_outn core_outn outn output_stage
 rload  outp outn 100
 
 * IF source, 50 ohm a pin
-* Floating: c_if large and r_if_mid 1 Gohm. AC-coupled: c_if 1 nF and if_mid at ground.
+* Floating: c_if large and r_if_mid 1 Gohm. AC-coupled: c_if from 100 pF to 1 nF and
+* if_mid at ground. The pole and zero of the coupled branch move up with smaller
+* capacitors and reach the crossover near a few hundred pF, so every value allowed is
+* swept rather than only the largest.
 cifp ifp      ifp_src {c_if}
 cifn ifn      ifn_src {c_if}
 rifp ifp_src  if_mid  50
@@ -48,11 +51,12 @@ set num_threads=1
 save v(vcm_if) v(sense) v(xbias.vref) @m.xbias.xpass.msky130_fd_pr__pfet_01v8[id]
 set worst = 999
 
-foreach coupled 0 1
+foreach picofarads 0 1000 470 220 100
   set source = floating
-  if $coupled > 0
-    set source = coupled
-    alterparam c_if = 1n
+  if $picofarads > 0
+    set source = c$picofarads
+    let farads = $picofarads * 1e-12
+    alterparam c_if = $&farads
     alterparam r_if_mid = 1m
     reset
   end

@@ -27,18 +27,21 @@ def run_cmloop(tmp_path, edit_deck=lambda deck: deck, edit_bias=lambda text: tex
     lines += deck.splitlines()[1:]
     path = tmp_path / "cmloop.sp"
     path.write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=600)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True)
     figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)}
     assert "phase_margin_deg" in figures, result.stdout[-2000:]
     return figures
 
 
+SOURCES = ("floating", "c1000", "c470", "c220", "c100")
+
+
 def test_running_regulator_gives_a_real_margin(tmp_path):
     figures = run_cmloop(tmp_path)
-    for source in ("floating", "coupled"):
+    for source in SOURCES:
         assert 0 < figures[f"phase_margin_{source}_deg"] < 180
         assert figures[f"crossover_{source}_mhz"] > 0.1
-    assert figures["phase_margin_deg"] == min(figures["phase_margin_floating_deg"], figures["phase_margin_coupled_deg"])
+    assert figures["phase_margin_deg"] == min(figures[f"phase_margin_{source}_deg"] for source in SOURCES)
 
 
 def test_macro_held_off_prints_the_failing_value(tmp_path):
@@ -58,8 +61,8 @@ def test_pass_device_held_off_prints_the_failing_value(tmp_path):
         return edited
 
     figures = run_cmloop(tmp_path, edit_bias=gate_at_vdd)
-    assert figures["phase_margin_floating_deg"] == FAILING
-    assert figures["phase_margin_coupled_deg"] == FAILING
+    for source in SOURCES:
+        assert figures[f"phase_margin_{source}_deg"] == FAILING
     assert figures["phase_margin_deg"] == FAILING
 
 

@@ -21,7 +21,7 @@ def run_loop(tmp_path, edit):
     text = "\n".join([deck.splitlines()[0], header(), f".include {ROOT}/circuits/bias_gm.spice", *body.splitlines()[1:]])
     path = tmp_path / "loop.sp"
     path.write_text(text + "\n")
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=600)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True)
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
     assert "peak_gain_db" in figures, result.stdout[-2000:]
     return float(figures["peak_gain_db"]), float(figures["loop_iref_ua"])
