@@ -259,17 +259,31 @@ class Channel:
         self.height = BUS_PITCH * len(nets) + 0.6
         self.span = {}
 
-    def bus_y(self, net):
-        level = next(index for index, entry in enumerate(self.nets)
-                     if net == entry or net in entry)
-        return self.y + 0.6 + BUS_PITCH * level
+    def levels(self, net):
+        return [index for index, entry in enumerate(self.nets)
+                if net == entry or (isinstance(entry, tuple) and net in entry)]
 
-    def reach(self, net, x):
-        low, high = self.span.get(net, (x, x))
-        self.span[net] = (min(low, x), max(high, x))
+    def level(self, net, near=None):
+        """The net's level, the one nearest to height near if it has several."""
+        levels = self.levels(net)
+        if near is None:
+            return levels[0]
+        return min(levels, key=lambda level: abs(self.y + 0.6 + BUS_PITCH * level - near))
 
-    def drop(self, net, pins, x, layer="m2"):
-        """Metal3 stub from pins at x to this channel's bus of the net."""
+    def bus_y(self, net, near=None):
+        return self.y + 0.6 + BUS_PITCH * self.level(net, near)
+
+    def reach(self, net, x, level=None):
+        key = (net, self.level(net) if level is None else level)
+        low, high = self.span.get(key, (x, x))
+        self.span[key] = (min(low, x), max(high, x))
+
+    def drop(self, net, pins, x, layer="m2", through=()):
+        """Metal3 stub from pins at x to this channel's nearest bus of the net.
+
+        through lists further heights the stub must pass, so that it can
+        match the length of its mirror net's stub.
+        """
         if isinstance(pins[0], (int, float)):
             pins = [pins]
         middles = [(pin[1] + pin[3]) / 2 for pin in pins]
@@ -277,26 +291,29 @@ class Channel:
             if layer == "m1":
                 self.layout.via("via1", x - 0.2, middle - 0.2, x + 0.2, middle + 0.2, net)
             self.layout.via("via2", x - 0.22, middle - 0.22, x + 0.22, middle + 0.22, net)
-        bus = self.bus_y(net)
+        level = self.level(net, sum(middles) / len(middles))
+        bus = self.y + 0.6 + BUS_PITCH * level
         half = STUB / 2
-        self.layout.rect("m3", x - half, min(middles + [bus]) - 0.25, x + half,
-                         max(middles + [bus]) + 0.25, net)
+        heights = middles + [bus] + list(through)
+        self.layout.rect("m3", x - half, min(heights) - 0.25, x + half, max(heights) + 0.25, net)
         self.layout.via("via3", x - 0.25, bus - BUS / 2, x + 0.25, bus + BUS / 2, net)
-        self.reach(net, x)
+        self.reach(net, x, level)
 
     def draw(self):
-        for net, (low, high) in self.span.items():
-            bus = self.bus_y(net)
+        for (net, level), (low, high) in self.span.items():
+            bus = self.y + 0.6 + BUS_PITCH * level
             self.layout.rect("m4", low - 0.3, bus - BUS / 2, high + 0.3, bus + BUS / 2, net)
 
 
 def trunk(layout, net, x, channels):
-    """Metal3 trunk at x joining one net's buses in several channels."""
-    levels = [channel.bus_y(net) for channel in channels]
+    """Metal3 trunk at x joining every bus of one net in several channels."""
+    levels = []
     for channel in channels:
-        bus = channel.bus_y(net)
-        layout.via("via3", x - 0.25, bus - BUS / 2, x + 0.25, bus + BUS / 2, net)
-        channel.reach(net, x)
+        for level in channel.levels(net):
+            bus = channel.y + 0.6 + BUS_PITCH * level
+            layout.via("via3", x - 0.25, bus - BUS / 2, x + 0.25, bus + BUS / 2, net)
+            channel.reach(net, x, level)
+            levels.append(bus)
     layout.rect("m3", x - STUB / 2, min(levels) - 0.3, x + STUB / 2, max(levels) + 0.3, net)
 
 
@@ -332,14 +349,15 @@ def contact_ring(layout, net, outer, inner):
 # Rows from the bottom: IF termination and enable logic, tail mirror (two
 # rows), IF pair and replica over deep n-well, switching quad with its gate
 # bias, loads, bleed mirror. Each channel between rows holds metal4 buses.
-# lop and lon share one level, left and right of the centre line, so that
-# both LO lines cross the same wires and see the same capacitance.
+# Mirror nets share one level, left and right of the centre line, so that
+# both cross the same wires. In the quad channel dacp and dacn must overlap,
+# so they get two levels with vss on either side of the pair.
 CHANNEL_NETS = {
     "bottom": ["vss", "vcm_if", "ifp", "ifn", "en", "enb", "ib", "nrep"],
     "tail":   ["tail", "nref", "nrep", "vcm_if", "ifp", "ifn"],
-    "quad":   ["vdd", "vss", ("lop", "lon"), "dacp", "dacn"],
-    "load":   ["vss", ("lop", "lon"), "vb_quad", "outp", "outn"],
-    "bleed":  ["vdd", "dacp", "dacn", "ib_bleed", "en", "enb"],
+    "quad":   ["vdd", ("lop", "lon"), "vss", "dacp", "dacn", "vss"],
+    "load":   [("dacp", "dacn"), "vss", ("lop", "lon"), "vb_quad", "outp", "outn"],
+    "bleed":  ["vdd", ("dacp", "dacn"), "ib_bleed", "en", "enb"],
 }
 TRUNKS = [
     # net        x       channels
@@ -353,8 +371,8 @@ TRUNKS = [
     ("nrep",    49.5, ["bottom", "tail"]),
     ("en",     -50.5, ["bottom", "bleed"]),
     ("enb",     50.5, ["bottom", "bleed"]),
-    ("dacp",   -14.0, ["quad", "bleed"]),
-    ("dacn",    14.0, ["quad", "bleed"]),
+    ("dacp",   -14.0, ["quad", "load", "bleed"]),
+    ("dacn",    14.0, ["quad", "load", "bleed"]),
     ("lop",    -12.5, ["quad", "load"]),
     ("lon",     12.5, ["quad", "load"]),
 ]
@@ -502,19 +520,26 @@ def build():
 
     quad_channel = open_channel("quad", outer[3] + ROW_GAP)
     channels["quad"].drop("vdd", (0, well[3] + 0.55, 0, well[3] + 1.05), 0.0, "m1")
-    channels["quad"].drop("dacp", lines["dacp"], -14.0)
-    channels["quad"].drop("dacn", lines["dacn"], 14.0)
+    # Every stub in the array runs from the lowest ifn line to the highest
+    # ifp line, so dacp and dacn cross the same wires. The IF stubs are
+    # point-symmetric about the array centre, ifp at one x and ifn at -x.
+    lowest = min((line[1] + line[3]) / 2 for line in lines["ifn"])
+    highest = max((line[1] + line[3]) / 2 for line in lines["ifp"])
+    channels["quad"].drop("dacp", lines["dacp"], -14.0, through=[lowest])
+    channels["quad"].drop("dacn", lines["dacn"], 14.0, through=[lowest])
     for x in (-16.0, -3.0, 3.0, 16.0):
-        channels["tail"].drop("tail", lines["tail"], x)
-    for x in (-12.0, 12.0):
+        channels["tail"].drop("tail", lines["tail"], x, through=[highest])
+    for x in (-12.0, 8.13):
         channels["tail"].drop("ifp", lines["ifp"], x)
-    for x in (-8.5, 8.5):
-        channels["tail"].drop("ifn", lines["ifn"], x)
+        channels["tail"].drop("ifn", lines["ifn"], -x, through=[highest])
 
     # ---------------------------------------------------------------- switching quad
     # q1 and q2 (dacp) on one diagonal, q3 and q4 (dacn) on the other, so each
     # pair has its centroid in the middle. Rows share a drain net, columns an LO
     # line, and the layout is its own mirror image with lop and lon exchanged.
+    # Upper sources go up to the load channel and lower ones down, and outp and
+    # outn take one full-height stub each, either side of the centre, so the
+    # array is also its own image turned half a turn.
     lower_y = quad_channel + ROW_GAP + cell["quad"].height / 2
     upper_y = lower_y + cell["quad"].height + GAP
     column = 4.0
@@ -525,10 +550,10 @@ def build():
     reach = (q1.left, q3.right)
     outp = [device.strap("outp", "odd", 2.6, 4.8, x0=reach[0], x1=reach[1]) for device in (q1, q3)][0]
     outn = [device.strap("outn", "odd", -4.8, -2.6, x0=reach[0], x1=reach[1]) for device in (q4, q2)][0]
-    channels["quad"].drop("dacp", q1.strap("dacp", "even", -1.2, 1.2), -column - 1.0)
-    channels["quad"].drop("dacn", q3.strap("dacn", "even", -1.2, 1.2), column + 1.0)
-    channels["quad"].drop("dacn", q4.strap("dacn", "even", -1.2, 1.2), -column + 1.0)
-    channels["quad"].drop("dacp", q2.strap("dacp", "even", -1.2, 1.2), column - 1.0)
+    q1_source = q1.strap("dacp", "even", -1.2, 1.2)
+    q3_source = q3.strap("dacn", "even", -1.2, 1.2)
+    channels["quad"].drop("dacn", q4.strap("dacn", "even", -1.2, 1.2), -column - 1.0)
+    channels["quad"].drop("dacp", q2.strap("dacp", "even", -1.2, 1.2), column + 1.0)
     channels["quad"].drop("vss", [q1.strap("vss", None, -4.8, -3.4), q4.strap("vss", None, 3.4, 4.8)],
                           -column - 2.1)
     channels["quad"].drop("vss", [q3.strap("vss", None, -4.8, -3.4), q2.strap("vss", None, 3.4, 4.8)],
@@ -546,11 +571,12 @@ def build():
         channels["quad"].drop("vss", ring, side * 8.2)
     load_channel_y = max(load_channel_y, bias["lop"].top)
     load_top = open_channel("load", load_channel_y + ROW_GAP)
+    channels["load"].drop("dacp", q1_source, -column - 1.0)
+    channels["load"].drop("dacn", q3_source, column + 1.0)
     channels["load"].drop("lop", q1.gate("lop", "top"), -column)
     channels["load"].drop("lon", q3.gate("lon", "top"), column)
-    channels["load"].drop("outp", outp, 0.0)
-    for x in (-0.9, 0.9):
-        channels["load"].drop("outn", outn, x)
+    channels["load"].drop("outp", outp, -0.45, through=[(outn[1] + outn[3]) / 2])
+    channels["load"].drop("outn", outn, 0.45)
     for side, net in ((-1, "lop"), (1, "lon")):
         channels["load"].drop("vb_quad", bias[net].terminal("top"), side * 10.0, "m1")
 
@@ -581,22 +607,24 @@ def build():
     reach = (inverter.left, off.right)
     layout.top.add(gdstk.rectangle((reach[0], bleed_p.bottom), (reach[1], bleed_p.top),
                                    *LAYER["nwell"]))
-    for device in (bleed_p, reference, bleed_n):
-        vdd = device.strap("vdd", "even", -1.25, -0.93, ring=True, x0=reach[0], x1=reach[1])
+    for device, parity in ((bleed_p, "even"), (reference, "even"), (bleed_n, "odd")):
+        vdd = device.strap("vdd", parity, -1.25, -0.93, ring=True, x0=reach[0], x1=reach[1])
         gate = device.gate("ib_bleed", "top", x0=bleed_p.left, x1=bleed_n.right)
     for device in (inverter, off):
         device.bridge("vdd")
         device.strap("vdd", None, -1.25, -0.93, x0=reach[0], x1=reach[1])
-    for x in (-25.0, -7.2, -2.4, 25.0):
+    for x in (-25.0, -7.2, -2.4, 2.4, 7.2, 25.0):
         channels["bleed"].drop("vdd", vdd, x)
     channels["bleed"].drop("dacp", bleed_p.strap("dacp", "odd", -0.17, 0.8), -14.0)
-    channels["bleed"].drop("dacn", bleed_n.strap("dacn", "odd", -0.17, 0.8), 14.0)
+    channels["bleed"].drop("dacn", bleed_n.strap("dacn", "even", -0.17, 0.8), 14.0)
     drain = reference.strap("ib_bleed", "odd", -0.17, 0.8)
     channels["bleed"].drop("ib_bleed", [drain, gate], (drain[0] + drain[2]) / 2)
     channels["bleed"].drop("en", inverter.gate("en", "top", x0=reach[0] - 1.2), reach[0] - 0.9)
     channels["bleed"].drop("enb", inverter.strap("enb", "odd", -0.17, 0.17), inverter.x + 0.22)
     channels["bleed"].drop("en", off.gate("en", "top", x1=reach[1] + 1.2), reach[1] + 0.9)
     channels["bleed"].drop("ib_bleed", off.strap("ib_bleed", "odd", -0.17, 0.17), off.x + 0.22)
+    # carried on to the mirror of the clamp's drop, so both bleed drains cross it
+    channels["bleed"].reach("ib_bleed", -off.x - 0.22)
 
     # ---------------------------------------------------------------- trunks, buses and ports
     for net, x, names in TRUNKS:
@@ -608,7 +636,7 @@ def build():
              "ib": "bottom", "ib_bleed": "bleed", "dacp": "quad", "dacn": "quad",
              "outp": "load", "outn": "load"}
     for net, name in ports.items():
-        low, high = channels[name].span[net]
+        low, high = channels[name].span[(net, channels[name].level(net))]
         layout.label(net, "m4", (low + high) / 2, channels[name].bus_y(net))
     return layout
 
