@@ -83,7 +83,7 @@ crossings:
 record-dac-axis:
 	$(PYTHON) -m uplink.dac_axis build/dac_axis
 
-# ground and mutual capacitance of dacp, dacn, lop and lon, extracted (recorded run)
+# each coupling of dacp, dacn, lop and lon against its mirror, extracted (recorded run)
 record-core-caps: gds
 	signoff extract signoff/gilbert_core.toml gilbert_core
 	$(PYTHON) -m uplink.core_caps build/extracted/gilbert_core.spice
