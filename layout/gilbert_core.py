@@ -607,6 +607,8 @@ def build():
     reach = (inverter.left, off.right)
     layout.top.add(gdstk.rectangle((reach[0], bleed_p.bottom), (reach[1], bleed_p.top),
                                    *LAYER["nwell"]))
+    # With 25 fingers the two parities are mirror images, so bleed_n takes the
+    # other one and the row is symmetric about the centre.
     for device, parity in ((bleed_p, "even"), (reference, "even"), (bleed_n, "odd")):
         vdd = device.strap("vdd", parity, -1.25, -0.93, ring=True, x0=reach[0], x1=reach[1])
         gate = device.gate("ib_bleed", "top", x0=bleed_p.left, x1=bleed_n.right)
