@@ -41,9 +41,11 @@ Xm2      ap    gn    t1   t1   sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=8  ad=17.4
 * large enough to switch the tail fully, so its own tail moves only at twice the LO
 * rate and the splitter's imbalance and common mode do not reach lop and lon.
 
-* loads, 340 ohm
-Xr2p     vdd   dn    vss  sky130_fd_pr__res_high_po w=5.73 l=4.5
-Xr2n     vdd   dp    vss  sky130_fd_pr__res_high_po w=5.73 l=4.5
+* loads, 280 ohm
+* At 340 ohm the swing reached 0.59 to 0.68 V and the quad sources rippled 130 mV at
+* twice the LO rate, which the output stages must carry. 280 ohm keeps 0.49 V at ss.
+Xr2p     vdd   dn    vss  sky130_fd_pr__res_high_po w=5.73 l=3.4
+Xr2n     vdd   dp    vss  sky130_fd_pr__res_high_po w=5.73 l=3.4
 
 Xm3      dn    ap    t2   t2   sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96
 Xm4      dp    an    t2   t2   sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96
