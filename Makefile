@@ -6,9 +6,9 @@ CONFIGS := signoff/gilbert_core.toml signoff/upconverter.toml
 CORNERS := tt ss ff
 BLOCKS  := bias_gm lo_balun gilbert_core offset_dac output_stage
 
-.PHONY: all headers gds sizing sizing-check unit signoff test blocks record-dac-axis record-core-caps record-quad-headroom crossings clean
+.PHONY: all headers gds extract sizing sizing-check unit signoff test blocks record-dac-axis record-core-caps record-quad-headroom crossings clean
 
-all: headers sizing-check gds
+all: headers sizing-check gds extract
 
 # ----------------------------------------------------------------------------
 # Model headers for block testbenches
@@ -29,6 +29,13 @@ gds: build/gds/gilbert_core.gds
 
 build/gds/gilbert_core.gds: layout/gilbert_core.py layout/devices.tcl
 	$(PYTHON) layout/gilbert_core.py
+
+# Magic's extraction with each device's parallel fingers merged, for the macro's benches
+extract: build/extracted/gilbert_core_merged.spice
+
+build/extracted/gilbert_core_merged.spice: build/gds/gilbert_core.gds circuits/gilbert_core.spice uplink/merge_fingers.py
+	signoff extract signoff/gilbert_core.toml gilbert_core
+	$(PYTHON) -m uplink.merge_fingers build/extracted/gilbert_core.spice $@
 
 # ----------------------------------------------------------------------------
 # gm/ID tables
