@@ -76,14 +76,16 @@ clean:
 # Crossings of the operating ranges (recorded runs, not part of the test)
 # ----------------------------------------------------------------------------
 CROSSINGS        := ss_1v70_70C ff_1v70_70C ff_1v90_0C_rc_high ss_1v70_0C_rc_low
-CROSSING_BENCHES := gain startup loop cmloop offset match
+CROSSING_BENCHES := startup loop cmloop offset match
 
 crossings:
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
-	  signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --at f_rf=836e6 \
-	    --samples 0 --out build/crossings/$$corner -j 2 > build/crossings/$$corner.log 2>&1; \
-	  grep -v '^row ' build/crossings/$$corner.log; \
+	  signoff sim crossings/crossings.toml gain --corner $$corner --at f_rf=836e6 \
+	    --samples 0 --out build/crossings/$$corner/gain -j 2 > build/crossings/$$corner.gain.log 2>&1; \
+	  signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner \
+	    --samples 0 --out build/crossings/$$corner/blocks -j 2 > build/crossings/$$corner.blocks.log 2>&1; \
+	  grep -hv '^row ' build/crossings/$$corner.gain.log build/crossings/$$corner.blocks.log; \
 	done
 
 # leakage phasor at codes -32, 0, +31 at tt without mismatch (recorded run)

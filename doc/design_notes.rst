@@ -109,6 +109,10 @@ Each failure below was met in block or whole-macro ngspice runs.
    both pins moved together and the sideband read 86 dB below the IF. Fix: the same sign on both
    sources, as in the gain bench.
 
+3.6 Offset bench read the source, not the pins
+   The first offset bench divided by the source voltage, which the on-chip termination halves, and
+   reported a DAC span of 38.8 mV. Fix: the slope is taken against the pin voltage.
+
 3.7 Loop bench swamped by its injection capacitor
    A 1 F injection capacitor in the cmloop bench swamped the matrix at GHz, and one trial read a false
    0 degree margin. Fix: 1 uF, still far above the sense gate's capacitance.
@@ -119,9 +123,13 @@ Each failure below was met in block or whole-macro ngspice runs.
    98 ns at tt and 185 ns at 1.7 V and 70 C with a vanishing time step. Fix: the DAC carries the kit
    diode and the output stages keep their estimates.
 
-3.6 Offset bench read the source, not the pins
-   The first offset bench divided by the source voltage, which the on-chip termination halves, and
-   reported a DAC span of 38.8 mV. Fix: the slope is taken against the pin voltage.
+3.9 Extracted core four times slower than its schematic
+   Magic extracts every finger as a device of its own, 371 MOSFETs in the core against 18 in its
+   schematic, and a gain run at tt took 170 s in place of 45 s. Fix: the parallel fingers of each
+   device are merged after extraction (``uplink/merge_fingers.py``), widths, junction areas and
+   perimeters summed, every capacitor kept. The merged netlist read 9.001 dB, a 2fLO ripple of
+   108.6 mV and 0.2926 V of IF pair headroom at tt against 9.035 dB, 110.4 mV and 0.2917 V unmerged,
+   in 47 s.
 
 4. LO balun and output stage
 ============================
@@ -131,11 +139,36 @@ Each failure below was met in block or whole-macro ngspice runs.
    placed in its own p-well tied to the tail.
 
 4.2 Balun swing short of plan
-   The balun gives 0.27 to 0.38 V peak differential from -10 dBm against the planned 0.6 V. The pair's
-   gain is capped by the 0.45 pF of quad gates and its own output resistance at L 0.15. Open, listed in
-   the pending list. The macro meets its gain at tt and ss with this swing.
+   The one-stage balun gave 0.27 to 0.38 V peak differential from -10 dBm against the planned 0.6 V.
+   The pair's gain was capped by the 0.45 pF of quad gates and its own output resistance at L 0.15.
+   Fixed by the two-stage balun of 4.3.
 
-4.3 Output-stage load switch leaked
+4.3 One stage could not balance the LO
+   With the grounded gate decoupled by 2 pF, lop and lon differed by 3.3 dB and 8 to 13 degrees and
+   carried 26 to 40 mV of LO-rate common mode (gain bench, schematic). An ideal, capacitance-free tail
+   still left 3.7 degrees from gate-drain feedthrough on the driven side, and 0.31 V of swing. Fix: a
+   splitter pair at 1.2 mA with 10.4 pF on its grounded gate drives a limiting pair at 2.0 mA, whose
+   input is large and nearly balanced, with tails of small mirror units near 0.1 pF. The quad gates
+   then see 0.59 to 0.68 V within 0.3 dB and 1 degree with 3 to 5 mV of common mode, for 3.2 mA in
+   place of 3.9 mA.
+
+4.4 IF tone between the core outputs came from the LO common mode
+   On a die with no mismatch the IF tone read -20 to -26 dBc between the core outputs at tt and ss. A
+   side run with an ideal drive through 2 pF in place of the balun gave -102 dBc with no LO common
+   mode and -28 dBc with 32 mV of it at either phase, and a larger swing did not help. Fix: the balun
+   of 4.3, after which the tone reads -46 to -55 dBc.
+
+4.5 Grounded gate resistor longer than drawn
+   The first 4.5 kohm grounded-gate resistor measured 5.34 kohm at l = 4.4 um, because a 0.35 um strip
+   adds about 0.95 kohm at its ends. Its 56 ns time constant let the balun gates drift 34 to 44 mV
+   apart during the bias ramp at ss and ff. Fix: l = 3.3 um (4.25 kohm), the driven gate's 44 ns.
+
+4.6 Limiting stage over-drove the quad
+   At 2.4 mA and 340 ohm the limiting stage gave 0.70 to 0.81 V of LO and 106 to 169 mV of ripple at
+   twice the LO rate on the core outputs, against 100 mV budgeted for the output stages. Fix: 2.0 mA
+   and 280 ohm loads, 0.49 V at ss and 0.53 V at tt with 86 to 110 mV of ripple.
+
+4.7 Output-stage load switch leaked
    The load switch at L 0.15 leaked 0.6 uA a side at ff, 70 C. Fix: W 80, L 0.3 (0.2 nA a side).
 
 5. Layout of the Gilbert core

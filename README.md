@@ -7,38 +7,42 @@ headline figure is carrier leakage of -30 dBc or better after a production trim 
 offset DAC.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices, sized from gm/ID tables that
-the project generates in ngspice. Nothing in this release is drawn yet, so every figure below comes
-from the schematic.
+the project generates in ngspice. The Gilbert core is drawn, and every bench of the macro simulates
+its extracted netlist with the other four blocks as schematics.
 
 ## 1. Block diagram
 
-The single-ended LO is split by an active balun and drives an NMOS switching quad. The quad sits on
-an NMOS IF pair whose tail and PMOS bleed currents, like every other current in the macro, come from
-one constant-gm beta multiplier. The offset DAC sinks a differential current from the IF pair drains
-through one cascode a side. Its unit current is made by a scaled replica of the IF pair driven by half
-of the beta multiplier's resistor voltage, so the DAC step in input-referred volts follows absolute
-temperature. Each output side is buffered by a common-source stage and a source follower in an
-isolated p-well with a back-termination resistor.
+The single-ended LO is split by a two-stage active balun. Its first stage is a resistor-loaded pair
+with one gate AC-grounded by 10.4 pF, and its second stage limits, so the quad gates see a balanced
+LO with little common mode. The balun drives the quad gates through 2 pF, and each quad gate is
+biased through 20 kohm from vb_quad. The quad sits on an NMOS IF pair whose tail and PMOS bleed
+currents, like every other current in the macro, come from one constant-gm beta multiplier. vb_quad
+is made from one of its currents through a copy of the IF tail level, a headroom resistor and a
+quad-density diode, so the IF pair keeps its headroom as the supply falls. The offset DAC sinks a
+differential current from the IF pair drains through one cascode a side. Its unit current is made
+by a scaled replica of the IF pair driven by half of the beta multiplier's resistor voltage. Each
+output side is buffered by a common-source stage and a source follower in an isolated p-well with a
+back-termination resistor.
 
 ```
             +----------+  lop/lon  +---------------------------+ core out  +----------+ outp
   lo  o-----| lo_balun |=========>| gilbert_core              |==========>| output   |----o
- 50R to vss +----------+          |  quad, IF pair, bleeds,   |           | stage x2 |----o outn
-                                  |  loads, IF termination    |           +----------+
- ifp o---------------------------->|                           |
+ 50R to vss | 2 stages |  2 pF    |  quad gates at vb_quad,   |           | stage x2 |----o outn
+            +----------+          |  IF pair, bleeds, loads,  |           +----------+
+ ifp o---------------------------->|  IF termination           |
  ifn o---------------------------->|          dacp/dacn        |
                                   +------------^--------------+
  code5..0 o----------------------> offset_dac +
- en  o-----> bias_gm ---> 20 uA to every block, vptat, vcm_if, vb_lo
+ en  o-----> bias_gm ---> 20 uA to every block, vptat, vcm_if, vb_lo, vb_quad
 ```
 
 The blocks are listed below with their files.
 
 | Block | File | Contents |
 |---|---|---|
-| bias_gm | `circuits/bias_gm.spice` | Weak-inversion beta multiplier (K = 8), start-up, enable, 20 uA mirrors, vptat tap, IF common-mode regulator, LO gate bias |
-| lo_balun | `circuits/lo_balun.spice` | 50 ohm termination, resistor-loaded pair with one gate AC-grounded, 3.9 mA tail |
-| gilbert_core | `circuits/gilbert_core.spice` | IF terminations, IF pair (W 400, L 1), 2.0 mA tail, two 0.5 mA PMOS bleeds, quad, 650 ohm loads |
+| bias_gm | `circuits/bias_gm.spice` | Weak-inversion beta multiplier (K = 8), start-up, enable, 20 uA mirrors, vptat tap, IF common-mode regulator, LO gate bias, quad gate bias |
+| lo_balun | `circuits/lo_balun.spice` | 50 ohm termination, splitter pair at 1.2 mA, limiting pair at 2.0 mA, 2 pF coupling to the quad gates |
+| gilbert_core | `circuits/gilbert_core.spice`, drawn by `layout/gilbert_core.py` | IF terminations, IF pair (W 400, L 1), 2.0 mA tail, two 0.5 mA PMOS bleeds, quad gate bias resistors, quad, 650 ohm loads |
 | offset_dac | `circuits/offset_dac.spice` | Replica transconductor, cells of 1 to 32 units and a fixed unit, one cascode a side |
 | output_stage | `circuits/output_stage.spice` | 1 pF coupling, common-source stage at 1.0 mA, follower at 4.0 mA, 27 ohm back-termination |
 | upconverter | `circuits/upconverter.spice` | Top level, wiring only |
