@@ -97,23 +97,34 @@ place of 32) was caught by the `dac_span` row in the same run.
 
 ## 4. Tools and commands
 
-The project needs ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest, and the
-sign-off command `signoff`, which holds every figure to the specification. Only a run whose last line
-is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending` with its reason.
+The project needs ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3
+with NumPy, pytest and gdstk, and the sign-off command `signoff`, which holds every figure to the
+specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed stands in `signoff/pending` with its reason.
 
-The build (model headers for the block testbenches, and a check that the committed gm/ID tables are
-what the generator gives on this kit) and the test command are:
+The build and the test command are:
 
 ```
 make
 make test
 ```
 
-`make test` runs the unit tests, then `signoff run signoff/upconverter.toml` whole, then prints
-`signoff/pending`. `make unit` runs the unit tests alone, and `make blocks` runs the block
-testbenches under `benches/blocks/` at tt. CI runs `.ci/run`, which installs what the project uses
-and then runs `make test`.
+`make` writes the model headers for the block testbenches, checks that the committed gm/ID tables
+are what the generator gives on this kit, draws the Gilbert core into `build/gds/` (`make gds`),
+and extracts it with each device's fingers merged (`make extract`). `make test` runs the unit tests,
+then `signoff run` whole on each configuration in `signoff/` (`gilbert_core.toml` for the drawn
+core's DRC, LVS and extraction, `upconverter.toml` for the macro), then prints `signoff/pending`.
+CI runs `.ci/run`, which installs what the project uses and then runs `make test`.
+
+Recorded runs outside the test are make targets, listed below.
+
+| Target | Run |
+|---|---|
+| `make crossings` | Each block's shortest bench at the crossings of the operating ranges, configuration `crossings/crossings.toml` |
+| `make record-quad-headroom` | IF pair headroom at the LO crossing, 20 mismatch samples at ss and ff, configuration `records/records.toml` |
+| `make record-core-caps` | Extracted capacitance of dacp against dacn and lop against lon, net by net |
+| `make record-dac-axis` | Leakage phasor at codes -32, 0 and +31 at tt without mismatch |
+| `make blocks` | Block testbenches under `benches/blocks/` at tt |
 
 ## 5. CPU time
 
