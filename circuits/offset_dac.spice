@@ -45,7 +45,9 @@ Xr2   x2   gn   rtail rtail sky130_fd_pr__nfet_01v8 w=8.8 l=1
 Xrt   rtail ib  vss   vss   sky130_fd_pr__nfet_01v8 w=4.4 l=1 mult=2 m=2
 + ad=1.276 as=1.276 pd=9.38 ps=9.38
 * well junctions
-Xdpw  rtail vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=120 perim=44
+* With the kit's pw2dn diode here the supply-ramp start-up stopped at ff with a
+* vanishing time step, so the p-well junction is an estimate.
+Cwell_rtail rtail vdd 45f ; p-well junction estimate, 120 um2 and 44 um of edge
 Xdnw  vss   vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80
 
 * PMOS mirror returns I1 to the x2 side, so I1 - I2 leaves x2 into the unit diode

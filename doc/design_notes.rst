@@ -117,11 +117,14 @@ Each failure below was met in block or whole-macro ngspice runs.
    A 1 F injection capacitor in the cmloop bench swamped the matrix at GHz, and one trial read a false
    0 degree margin. Fix: 1 uF, still far above the sense gate's capacitance.
 
-3.8 pw2dn diodes of the two output stages stall together
-   The kit's pw2dn diode ran in the whole macro in the offset DAC's well (gain bench at tt, 7.02 dB),
-   and in one output stage's well alone, but with both output stages' wells the transient stopped at
-   98 ns at tt and 185 ns at 1.7 V and 70 C with a vanishing time step. Fix: the DAC carries the kit
-   diode and the output stages keep their estimates.
+3.8 pw2dn diodes still stall some transients
+   Tried well by well in the whole macro. In the offset DAC's well the kit diode ran the gain bench at
+   tt (7.02 dB), but the start-up bench's supply ramp stopped with a vanishing time step at ff, 1.9 V
+   and at ff, 1.7 V, 70 C, and ran again with the estimate. One output stage's well alone ran, both
+   together stopped at 98 ns at tt. The balun's two wells ran the gain bench at tt in 2.2 times the
+   time and left lop and lon 14.8 mV apart in the window, against 0.03 mV with the estimates. Fix: every
+   remaining p-well keeps its estimated junction capacitor, and the drawn core takes its p-well
+   capacitance from extraction.
 
 3.9 Extracted core four times slower than its schematic
    Magic extracts every finger as a device of its own, 371 MOSFETs in the core against 18 in its

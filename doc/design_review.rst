@@ -208,9 +208,10 @@ or extracted name the netlist of the Gilbert core in that run.
      - With all five isolated p-wells as the kit's pw2dn diode the transient
        stalled near 9.5 ns.
      - moderate
-     - The kit diode was tried well by well in the gain bench at tt. It runs in
-       the offset DAC and is kept there. The output stage's two wells stall
-       together, so they keep their estimates. The drawn core takes its p-well
+     - The kit diode was tried well by well in the whole macro. It stopped the
+       start-up bench at ff in the offset DAC, stalled the transient with both
+       output stages, and misplaced the balun's LO bias, so every well outside
+       the core keeps its estimate. The drawn core takes its p-well
        capacitance from extraction.
      - The pending list names each estimate that remains.
 
