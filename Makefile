@@ -87,6 +87,7 @@ crossings:
 	    --samples 0 --out build/crossings/$$corner/blocks -j 2 > build/crossings/$$corner.blocks.log 2>&1; \
 	  grep -hv '^row ' build/crossings/$$corner.gain.log build/crossings/$$corner.blocks.log; \
 	done
+	$(PYTHON) -m uplink.crossings build/crossings
 
 # leakage phasor at codes -32, 0, +31 at tt without mismatch (recorded run)
 record-dac-axis:
