@@ -18,6 +18,7 @@ COLUMNS = (
     ("offset", "dac_span_mv", "DAC span (mV)"),
 )
 FAILED = "failed"
+NAME = re.compile(r"^[a-z_0-9]+$")
 LINE = re.compile(r"^(\w+) (\S+)( [^:]*)?: (.*)$")
 
 
@@ -33,8 +34,11 @@ def figures(log, corner):
             continue
         bench = match.group(1)
         try:
-            values = {name: float(value) for name, _, value in
-                      (pair.partition("=") for pair in match.group(4).split(", "))}
+            values = {}
+            for name, _, value in (pair.partition("=") for pair in match.group(4).split(", ")):
+                if not NAME.match(name):
+                    raise ValueError(name)
+                values[name] = float(value)
         except ValueError:
             # an error message in place of figures
             found[(bench, FAILED)] = True
