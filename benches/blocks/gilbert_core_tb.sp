@@ -33,7 +33,10 @@ Rxp xp 0 20k
 Ccn outn xn 1p
 Rxn xn 0 20k
 
-Xdut vdd 0 en lop lon ifp ifn vcm_if ib ib_bleed dacp dacn outp outn gilbert_core
+* quad gate bias at the LO common mode, so the 20 kohm gate resistors carry no current
+Vbq  vb_quad 0 1.25
+
+Xdut vdd 0 en lop lon ifp ifn vcm_if vb_quad ib ib_bleed dacp dacn outp outn gilbert_core
 
 * Gear and a tighter abstol are used because the default settings stop with
 * a vanishing timestep partway through the run.
