@@ -277,3 +277,68 @@ The revision of the plan was reviewed once more by reading and arithmetic.
      - moderate
      - The CPU table is renewed from the CI run.
      - CPU table in the README.
+
+4. Review of the second revision
+================================
+
+The second revision (the two-stage balun, the unbuffered ``vb_quad`` with its
+standby pull-up, the 240 uA regulator sink, the drawn core and the trim's axis
+run) was given with the specification alone to a reviewer who had no part in it,
+who worked cases through it by reading and arithmetic. Each finding is listed
+below, and the last column says what the project's own runs showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The regulator's margin was shown only with a floating source and with
+       1 nF a pin, but any coupling up to 1 nF is allowed. With smaller
+       capacitors the coupled branch's pole and zero move up to the
+       crossover, and about 25 to 35 degrees were estimated at 150 to
+       330 pF.
+     - serious
+     - The cmloop bench sweeps 1000, 470, 220 and 100 pF a pin besides the
+       floating source and prints the worst. Its first run read 36.4 to 37.4
+       degrees at 100 pF. COMPENSATION_FIX
+     - ``if_cm_loop_phase_margin`` row at every corner over the whole sweep,
+       and the crossings.
+   * - 26
+     - The LO swing of 0.59 to 0.68 V nearly doubled the ripple at twice the
+       LO rate on the core outputs, which the output stages must carry, and
+       was estimated to move the output compression at ss under its limit.
+     - serious
+     - The limiting stage's loads were cut from 340 to 280 ohm. The swing
+       reads 0.49 to 0.57 V and the ripple 85 to 127 mV against 100 mV
+       budgeted (gain bench, extracted core, corners and crossings).
+     - ``ripple_2lo_mv`` printed by the gain bench, and the ``output_p1db``
+       row, which waits for the model and stands in the pending list with the
+       ripple.
+   * - 27
+     - The vcm_if replica has its body at vss while the IF pair's body is tied
+       to its tail, which was estimated to leave the worst die about 0.18 V of
+       IF pair headroom at ss.
+     - moderate
+     - None. The recorded mismatch run of 20 samples read at least 0.235 V at
+       ss and 0.307 V at ff at the LO crossing, and the gain bench with the IF
+       applied reads at least 0.266 V at every corner and crossing.
+     - ``make record-quad-headroom`` and ``if_pair_vds_min_v``.
+   * - 28
+     - A DAC axis taken at the held code plus 16 would leave the code range
+       for a die held at +29 and wrap to -19.
+     - moderate
+     - None needed. The axis is taken 16 codes towards the centre of the
+       range (+29 takes +13, -30 takes -14).
+     - Unit test of the reference code at both ends of the range.
+   * - 29
+     - ``vb_quad`` has a time constant of about 0.2 us, against 100 ns planned
+       for any bias node.
+     - moderate
+     - None. The plan's budget is exceeded, and the wake row is measured from
+       zero bias with the IF coupled through 1 nF a pin.
+     - ``wake_time`` row.
