@@ -87,14 +87,18 @@ Xpass   vcm_if   agate    vdd   vdd sky130_fd_pr__pfet_01v8 w=600 l=0.3 nf=120 a
 Xpoffa  agate    en       vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum
 * vcm_if is held at vss in standby, so leakage cannot charge the coupling capacitors toward vdd.
 Xnoffc  vcm_if   enb      vss   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum
-* The sink is 240 uA, not 60 uA. With a source AC-coupled by 1 nF a pin, vcm_if sees
-* 50 ohm in series with 2 nF, and at 60 uA the pass device's gm left the loop 33 degrees
-* of margin at ss. The higher gm moves the crossover to where that load is resistive.
-Xsink   vcm_if   nbias    vss   vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 mult=12 m=12 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 12:1 with Xnbias
+* The sink is 480 uA, not 60 uA. With the IF source AC-coupled, vcm_if sees 50 ohm above
+* the coupling corner, and the Miller loop around the pass device holds there only while
+* the pass device's gm is not small against 20 mS. At 240 uA a source coupled by 100 to
+* 470 pF left 36 to 45 degrees of margin.
+Xsink   vcm_if   nbias    vss   vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 mult=24 m=24 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 24:1 with Xnbias
 Xccm    vcm_if   vss      sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pF bypass
 * Miller capacitor across the pass device: without it the loop of the amplifier and the
 * pass device has two slow poles and vcm_if oscillates at about 0.7 V peak to peak.
-Xcmill  vcm_if   agate    sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 2 pF, unity gain near 13 MHz
+* Xrz puts a zero near 15 MHz, which returns the phase lost where the coupled branch turns
+* resistive. Its value stays below 1/gm of Xafb, so the floating case flattens under 0 dB.
+Xcmill  vcm_if   cmill    sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; 4.1 pF, unity gain near 6 MHz
+Xrz     cmill    agate    vss       sky130_fd_pr__res_high_po w=1.41 l=10 ; 2.6 kohm
 
 * LO balun gate bias
 Xplo    vb_lo    pgate    vdd   vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=16 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; 2:1 with Xpdiode, 40 uA

@@ -33,6 +33,14 @@ Xfp   vss  vptat gp  gp  sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10
 + ad=29 as=29 pd=200.58 ps=200.58
 Xfn   vss  vss   gn  gn  sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10
 + ad=29 as=29 pd=200.58 ps=200.58
+* Follower outputs and the replica p-well are pulled to vss in standby. Left
+* floating, they hold the whole-macro transient to femtosecond steps.
+Xgoffp gp   enb  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xgoffn gn   enb  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtoff rtail enb  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- replica transconductor
 * 1:45 scale of one IF device (gm/ID 13, L 1), 22 uA each from a 44 uA tail
