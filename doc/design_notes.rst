@@ -49,7 +49,23 @@ Each failure below was met in block or whole-macro ngspice runs.
    capacitive and the pass device's gm was low. A nulling resistor of 3 to 30 kohm alone reached at
    most 46.8 degrees and cost the floating case its margin. Fix: the regulator's sink raised from 60
    to 240 uA, which puts the crossover at 1.5 to 2.3 MHz and the margin at 52.9 to 59.8 degrees
-   (schematic), for about 0.18 mA.
+   (schematic), for about 0.18 mA. A sweep of the coupling from 100 pF to 1 nF then showed 36 to 45
+   degrees below 470 pF, where the pass device's 4 mS is small against the 20 mS of the coupled
+   branch. Fix: a 480 uA sink and a 4.1 pF Miller capacitor with a 2.6 kohm zero resistor, 58.5
+   degrees at the worst coupling.
+
+1.9 Floating DAC nodes stalled the transient in standby
+   With the larger Miller capacitor, the wake bench stopped before enable with a vanishing time step,
+   and the standby bench at ff ran past 30 minutes. The DAC's follower outputs and its replica p-well
+   floated while en was low. Fix: three minimum NMOS switches on enb hold them at vss.
+
+1.10 DAC step drifts beyond absolute temperature
+   The span reads 0.90 and 1.30 of tt at ss and ff against 0.91 and 1.14 for absolute temperature.
+   DC runs of the macro showed vptat tracking absolute temperature within 1%, and the drift came mostly
+   from the replica pair's drains sitting at unequal levels, which moved its split with process and
+   temperature. Holding them equal in a test deck took the ff ratio from 1.20 to 1.15. Not fixed:
+   cascoding both drains to one level does not fit in the 1.7 V stack at ss, so a new level plan is
+   needed. Listed in the pending list.
 
 2. Gilbert core and offset DAC
 ==============================

@@ -151,9 +151,9 @@ or extracted name the netlist of the Gilbert core in that run.
        was added, and no row showed its stability.
      - serious
      - ``cmloop`` bench, loop broken at the regulator's sense input with the
-       real core and both IF sources. The first bench run showed 33 to 40
-       degrees with the AC-coupled source, so the regulator's sink was raised
-       from 60 to 240 uA.
+       real core and the IF source floating or coupled. The first bench run
+       showed 33 to 40 degrees with 1 nF a pin, so the regulator's sink was
+       raised from 60 to 240 uA, and finding 25 raised it again.
      - ``if_cm_loop_phase_margin`` row at every corner, and unit tests that
        run the bench with the macro and the pass device held off (failing
        value expected).
@@ -198,11 +198,15 @@ or extracted name the netlist of the Gilbert core in that run.
      - The DAC span read 13.8, 16.6 and 20.3 mV at ss, tt and ff, a drift of
        0.83 and 1.22 against 0.91 and 1.14 for absolute temperature alone.
      - moderate
-     - Not changed in the circuit. The trim bench measures the DAC step at
-       each corner against the tester's step for the same die
-       (``dac_step_drift``) and the cost of holding the tester's code against
-       the code that the corner's own axis would choose
-       (``held_code_cost_db``).
+     - Cause found, not yet fixed. vptat follows absolute temperature within
+       1%, so the beta multiplier is not the cause. The replica pair's two
+       drains sit at different levels (0.58 against 0.76 V at ss, 0.88
+       against 0.73 V at ff), and holding them equal removed about a third of
+       the drift. The offset bench reads 14.75, 16.41 and 21.25 mV at ss, tt
+       and ff (0.90 and 1.30 of tt). The trim bench prints the step ratio
+       (``dac_step_drift``) and the cost of holding the tester's code
+       (``held_code_cost_db``) for every die, and the item stays in the
+       pending list.
      - Trim bench, every die at every corner.
    * - 18
      - With all five isolated p-wells as the kit's pw2dn diode the transient
@@ -305,7 +309,10 @@ below, and the last column says what the project's own runs showed.
      - serious
      - The cmloop bench sweeps 1000, 470, 220 and 100 pF a pin besides the
        floating source and prints the worst. Its first run read 36.4 to 37.4
-       degrees at 100 pF. COMPENSATION_FIX
+       degrees at 100 pF. The sink was raised to 480 uA and the
+       Miller capacitor to 4.1 pF with a 2.6 kohm zero resistor, which gives
+       58.5 to 68.9 degrees coupled and 104 to 106 floating (schematic bias,
+       extracted core).
      - ``if_cm_loop_phase_margin`` row at every corner over the whole sweep,
        and the crossings.
    * - 26
