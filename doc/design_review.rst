@@ -175,7 +175,9 @@ or extracted name the netlist of the Gilbert core in that run.
      - serious
      - The AC-coupled quad gates and the balun rework of finding 15 lowered
        the LO common mode on the quad sources. The core is drawn with dacp and
-       dacn matched.
+       dacn matched. In the CI run on commit c46a773, with the extracted core,
+       the worst trimmed dies read -42.7, -41.1 and -40.0 dBc at tt, ss and ff,
+       and the worst quadrature parts -44.4, -41.1 and -48.5 dBc.
      - ``carrier_leakage`` row with the extracted core, and ``inphase_dbc``
        and ``quadrature_dbc`` printed by the trim bench for every die.
    * - 15
@@ -183,7 +185,13 @@ or extracted name the netlist of the Gilbert core in that run.
        differed by 2.8 dB and 7 degrees, the swing was 0.29 to 0.40 V, and 30
        to 40 mV of LO common mode reached the quad gates.
      - moderate
-     - See the LO path in the design notes.
+     - Two-stage balun: a splitter pair with 10.4 pF on its grounded gate
+       drives a limiting pair, and both tails are made of small mirror units.
+       The quad gates see 0.49 to 0.57 V within 0.3 dB and 1 degree with 2 to
+       5 mV of LO common mode, and the IF tone between the core outputs of a
+       die with no mismatch fell from -20 to -26 dBc to -44 to -55 dBc (gain
+       bench, extracted core, corners and crossings). With mismatch the IF
+       tone at the output still reads up to -20.7 dBc at ss.
      - Gain bench prints ``lo_swing_v``, ``lo_imbalance_db``,
        ``lo_phase_error_deg``, ``lo_common_mode_mv`` and ``core_if_dbc``, and
        the stretch row ``if_feedthrough``.

@@ -64,36 +64,57 @@ The pins are listed below. The trim code and the enable are static 1.8 V CMOS in
 
 Every row of the specification is listed below with its limit and its worst figure over the
 corners (tt 1.8 V 27 C; ss 1.7 V 0 C with resistors and capacitors high; ff 1.9 V 70 C with them low)
-and, where the row asks, 20 fixed-seed mismatch samples. Every figure comes from the schematic
-netlists of the five blocks, simulated in ngspice by `signoff run` in the CI run of 2026-12-22 on commit 6f49fbc
-(`.ci/run` in a fresh clone). No figure comes from the model or from an extracted layout yet.
+and, where the row asks, 20 fixed-seed mismatch samples. Every figure comes from `signoff run` in the
+CI run of 2026-12-23 on commit c46a773 (`.ci/run` in a fresh clone with an empty HOME). In that run
+the Gilbert core is its extracted layout (Magic, capacitance only, fingers merged) and the other four
+blocks are schematics, so the Netlist column reads "extracted core". No figure comes from the model
+yet. The sign-off command labels each row "on the schematic" because four blocks are not drawn, and
+its notes list the blocks simulated from their schematic.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| conversion_gain | at least 3 dB | 5.57 dB | ff, 849 MHz (tt 836 MHz: 7.15 dB) | schematic | met on the schematic, extracted core not drawn yet |
-| carrier_leakage | at most -30 dBc | -35.3 dBc | ff, sample 8 | schematic | met |
-| carrier_leakage_untrimmed (printed) | none | -28.4 dBc | ff | schematic | printed |
-| wake_time | at most 2 us | 0.6 us | ss | schematic | met |
-| standby_current | at most 2 uA | 1.13 uA | ff | schematic | met |
-| active_current | at most 20 mA | 16.3 mA | tt, 836 MHz | schematic | met |
-| output_return_loss_p | at most -10 dB | -19.4 dB | ff | schematic | met |
-| output_return_loss_n | at most -10 dB | -19.4 dB | ff | schematic | met |
+| conversion_gain | at least 3 dB | 8.40 dB | ff, 849 MHz (tt 836 MHz: 8.99 dB) | extracted core | met |
+| carrier_leakage | at most -30 dBc | -40.0 dBc | ff, sample 6 | extracted core | met |
+| carrier_leakage_untrimmed (printed) | none | -31.1 dBc | ff | extracted core | printed |
+| wake_time | at most 2 us | 1.0 us | ss | extracted core | met |
+| standby_current | at most 2 uA | 0.019 uA | ff | extracted core | met |
+| active_current | at most 20 mA | 16.2 mA | tt, 836 MHz | extracted core | met |
+| output_return_loss_p | at most -10 dB | -19.5 dB | ff | extracted core | met |
+| output_return_loss_n | at most -10 dB | -19.5 dB | ff | extracted core | met |
 | output_p1db | at least -12 dBm | not measured | | model | open: the model is not built yet |
-| function_typical | at least 3 dB | 7.15 dB | tt, 836 MHz | schematic | met |
-| power_up_function | at least 3 dB | 5.49 dB | ff | schematic | met |
-| bias_startup | at least 5 uA | 16.4 uA | ss, 1 us ramp | schematic | met |
-| bias_loop_gain | at most -3 dB | -7.97 dB | ff | schematic | met |
+| function_typical | at least 3 dB | 8.99 dB | tt, 836 MHz | extracted core | met |
+| conversion_gain_low_supply_hot | at least 3 dB | 8.14 dB | ff at 1.7 V, 70 C (ss there: 8.22 dB) | extracted core | met |
+| power_up_function | at least 3 dB | 8.31 dB | ff | extracted core | met |
+| bias_startup | at least 5 uA | 16.4 uA | ss, 1 us ramp | extracted core | met |
+| bias_loop_gain | at most -3 dB | -7.97 dB | ff | extracted core | met |
+| if_cm_loop_phase_margin | at least 45 deg | 58.6 deg | ss, worst of floating and 100 pF to 1 nF a pin | extracted core | met |
 | model_gain_error | at most 1 dB | not measured | | model | open: the model is not built yet |
-| if_offset_sigma | at most 2 mV | 0.298 mV | tt, sigma of 20 samples | schematic | met |
-| dac_span | 14.4 to 17.6 mV | 16.9 mV | tt | schematic | met |
-| carrier_leakage_stretch (printed) | at most -40 dBc | -35.3 dBc | ff, sample 8 | schematic | missed, gates nothing |
-| if_feedthrough (printed) | at most -30 dBc | -14.1 dBc | ss, sample 16 | schematic | missed, gates nothing |
+| if_offset_sigma | at most 2 mV | 0.266 mV | tt, sigma of 20 samples | extracted core | met |
+| dac_span | 14.4 to 17.6 mV | 16.88 mV | tt | extracted core | met |
+| carrier_leakage_stretch (printed) | at most -40 dBc | -40.0 dBc | ff, sample 6 | extracted core | met, gates nothing |
+| if_feedthrough (printed) | at most -30 dBc | -20.7 dBc | ss, sample 11 | extracted core | missed, gates nothing |
 
-The run ended in SIGNOFF OPEN. The two rows of the model, the drawn core, the datasheet and the faults
-still to come stand in `signoff/pending` with their reasons, together with four design items that the
-specification's rows do not catch (DAC step drift at ff, balun swing, output-stage headroom at the
-compression peak, and the p-well junction estimates). The planted DAC fault (an MSB cell of 16 units in
-place of 32) was caught by the `dac_span` row in the same run.
+The run ended in SIGNOFF OPEN, with the two rows of the model open. The configuration of the drawn
+core, `signoff/gilbert_core.toml`, ended in SIGNOFF PASS in the same run: zero DRC errors in Magic
+and KLayout, an LVS match in netgen, the core's tail current within its limits at the three corners,
+and the planted layout fault (a quad source strap moved onto its drain fingers) caught by LVS. The
+planted DAC fault (an MSB cell of 16 units in place of 32) was caught by the `dac_span` row.
+
+The trim bench also prints the parts of each trimmed residual. Their worst values in the same run are
+listed below.
+
+| Corner | In phase with the DAC | In quadrature | Step over the tester's | Cost of the held code |
+|---|---|---|---|---|
+| tt | -44.4 dBc | -44.4 dBc | 0.98 to 1.02 | 0 dB |
+| ss | -44.0 dBc | -41.1 dBc | 0.76 to 0.84 | up to 4.45 dB |
+| ff | -40.7 dBc | -48.5 dBc | 1.18 to 1.25 | up to 3.35 dB |
+
+The drawn core measures 15,110 um2 (the LVS figure `gilbert_core.area_um2`). Its extracted
+capacitance of dacp and dacn, and of lop and lon, agrees net by net within 0.5 fF
+(`make record-core-caps`). The figures at the crossings of the operating ranges are in
+`doc/crossings.rst`. What is still open stands in `signoff/pending`: the model and its two rows, the
+datasheet, the model-moving circuit fault, the output-stage headroom at compression, the p-well
+junction estimates, the LO lines of the layout, which do not cross, and the drift of the DAC step.
 
 ## 4. Tools and commands
 
@@ -129,21 +150,22 @@ Recorded runs outside the test are make targets, listed below.
 ## 5. CPU time
 
 Each ngspice run is one thread. The table below gives, for each bench, the number of runs and the
-sum of their run times in the CI run of 2026-12-22 on commit 6f49fbc on 8 cores, read from the run folders by `uplink/cputime.py`
-and printed in its CI log by `make test`. The whole of `.ci/run` took about 20 minutes of wall time,
-under the 30 minutes planned.
+sum of their run times in the CI run of 2026-12-23 on commit c46a773 on 8 cores, read from the run
+folders by `uplink/cputime.py` and printed in its CI log by `make test`. The whole of `.ci/run`
+took about 18 minutes of wall time, under the 30 minutes planned.
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| gain | 9 | 471 |
-| trim | 60 | 5455 |
-| wake | 3 | 605 |
-| standby | 1 | 70 |
-| offset | 21 | 34 |
+| trim | 60 | 6068 |
+| gain | 11 | 648 |
+| wake | 3 | 578 |
+| offset | 21 | 404 |
+| standby | 1 | 71 |
+| cmloop | 3 | 9 |
 | startup | 6 | 9 |
 | match | 3 | 3 |
 | loop | 3 | 1 |
-| total | | 6647 |
+| total | | 7790 |
 
 ## 6. Documents
 
@@ -151,4 +173,5 @@ under the 30 minutes planned.
 |---|---|
 | `doc/design_review.rst` | Findings of the design review, with the test or run that covers each |
 | `doc/design_notes.rst` | Design failures met so far, each with its cause and fix |
+| `doc/crossings.rst` | Figures at the crossings of the operating ranges |
 | `sizing/` | gm/ID tables, generated by `uplink/gmid.py` (`make sizing`) |
