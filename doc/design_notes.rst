@@ -209,3 +209,15 @@ Each failure below was met in block or whole-macro ngspice runs.
 5.4 dacp and dacn 7.7 fF apart in total
    The dacp strap lay beside the ifp gate line while the dacn strap sat in the middle of the row.
    Fix: each strap lies beside its own IF gate line and the tail takes the middle.
+
+5.5 dacp and dacn 1.8 fF apart after the first match
+   The totals still differed because larger couplings pulled in opposite directions: the tail stubs
+   crossed different numbers of rows, the ifp stubs sat beside the dac stubs, upper quad sources ran
+   over the lower row's outn drains, and two vdd drops in the bleed row had no mirror. Fix: every stub
+   spans the whole IF array, the IF stubs are point-symmetric about the centre, each quad row routes
+   its sources away from the other row, and the bleed row's drops are mirrored. Every coupling now
+   agrees within 0.25 fF and the totals within 0.32 fF.
+
+5.6 Bus spacing check matched en inside enb
+   The layout script's own spacing check took the net en as part of enb by a substring test and
+   reported a false clash. Fix: nets are matched by whole name.
