@@ -69,7 +69,8 @@ Xobleed ib_bleed nbias    vss   vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32
 
 * IF common-mode replica
 Xpref   vref     pgate    vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 1:1 with Xpdiode
-* Xnrep sits on the tail resistor with its body at vss, so it carries the same body effect as the IF pair.
+* Xnrep has its body at vss while the IF pair has its own, so vcm_if and with it the
+* IF tail sit about 45 mV higher than a replica in its own well would put them.
 Xnrep   vref     vref     rtail vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; gm/ID 13 at 2.5 uA/um, IF pair density
 Xrtail  rtail    vss      vss       sky130_fd_pr__res_high_po w=1.41 l=52 ; 12.3 kohm, 0.24 V of tail headroom
 
