@@ -6,9 +6,17 @@ CONFIGS := signoff/gilbert_core.toml signoff/upconverter.toml
 CORNERS := tt ss ff
 BLOCKS  := bias_gm lo_balun gilbert_core offset_dac output_stage
 
-.PHONY: all headers gds extract sizing sizing-check unit signoff test blocks record-dac-axis record-core-caps record-quad-headroom crossings clean
+.PHONY: all headers model gds extract sizing sizing-check unit signoff test blocks record-dac-axis record-core-caps record-quad-headroom crossings clean
 
-all: headers sizing-check gds extract
+all: headers sizing-check model gds extract
+
+# ----------------------------------------------------------------------------
+# Verilog-A model, compiled for ngspice
+# ----------------------------------------------------------------------------
+model: build/model/upconverter.osdi
+
+build/model/upconverter.osdi: model/upconverter.va
+	mkdir -p $(@D) && openvaf $< -o $@
 
 # ----------------------------------------------------------------------------
 # Model headers for block testbenches

@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from uplink import spectrum
+from uplink import spectrum, stimulus
 from uplink.header import header
 
 CODES = 64
@@ -75,42 +75,26 @@ def search(measure):
 # ----------------------------------------------------------------------------
 
 def code_bits(code):
-    if not -OFFSET <= code < OFFSET:
-        raise TrimError(f"code {code} lies outside -32 to +31")
-    word = code & 0x3F
-    return [(word >> bit) & 1 for bit in reversed(range(6))]
+    try:
+        return stimulus.code_bits(code)
+    except ValueError as error:
+        raise TrimError(str(error)) from None
 
 
 def deck(header_path, netlist_path, root, code, with_if, output):
     f_lo = F_RF - F_IF
     settle = IF_SETTLE if with_if else LO_SETTLE
     window = IF_WINDOW if with_if else LO_CYCLES / f_lo
-    bits = code_bits(code)
-    if_amplitude = math.sqrt(8 * 100 * 10 ** (IF_AVAILABLE_DBM / 10) * 1e-3) / 2 if with_if else 0.0
-    lines = [
-        f"* trim {'sideband' if with_if else 'leakage'} run at code {code}",
-        f".include {header_path}",
-        f".include {netlist_path}",
-        f".include {root}/circuits/upconverter.spice",
-        "vsupply vdd 0 {vdd}",
-        "ven en_drive 0 {vdd}",
-        "ren en_drive en 1k",
-        f"vlo lo_source 0 sin(0 0.2 {f_lo:.6g})",
-        "rlo lo_source lo 50",
-        f"vifp ifp_source if_mid sin(0 {if_amplitude:.6g} {F_IF:.6g})",
-        f"vifn if_mid ifn_source sin(0 {if_amplitude:.6g} {F_IF:.6g})",
-        "rifp ifp_source ifp 50",
-        "rifn ifn_source ifn 50",
-        "rfloat if_mid 0 1g",
-        "rload outp outn 100",
-    ]
-    for index, bit in zip(range(5, -1, -1), bits):
-        level = "{vdd}" if bit else "0"
-        lines.append(f"vcode{index} code{index}_drive 0 pwl(0 0 1n {level})" if bit else
-                     f"vcode{index} code{index}_drive 0 0")
-        lines.append(f"rcode{index} code{index}_drive code{index} 1k")
+    code_bits(code)
+    amplitude = stimulus.if_amplitude(IF_AVAILABLE_DBM) if with_if else 0.0
+    lines = [f"* trim {'sideband' if with_if else 'leakage'} run at code {code}",
+             f".include {header_path}",
+             f".include {netlist_path}",
+             f".include {root}/circuits/upconverter.spice"]
+    lines += stimulus.supply() + stimulus.lo(f_lo) + stimulus.intermediate(amplitude)
+    lines += ["rload outp outn 100"] + stimulus.code(code)
     lines += [
-        "xmacro vdd 0 en code5 code4 code3 code2 code1 code0 lo ifp ifn outp outn upconverter",
+        f"xmacro {stimulus.PINS} upconverter",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
