@@ -2,11 +2,12 @@
 # Makefile   Build, tests and sign-off of the up-converter
 # ----------------------------------------------------------------------------
 PYTHON  ?= python3
+RUN     ?= .
 CONFIGS := signoff/gilbert_core.toml signoff/upconverter.toml
 CORNERS := tt ss ff
 BLOCKS  := bias_gm lo_balun gilbert_core offset_dac output_stage
 
-.PHONY: all headers gds extract sizing sizing-check unit signoff test blocks record-dac-axis record-core-caps record-quad-headroom crossings clean
+.PHONY: all headers gds extract sizing sizing-check unit signoff test blocks record-dac-axis record-core-caps record-quad-headroom crossings plots clean
 
 all: headers sizing-check gds extract
 
@@ -60,6 +61,10 @@ signoff:
 	echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
 test: all unit signoff
+
+# datasheet plots from the result folders of a finished run (not part of the test)
+plots:
+	$(PYTHON) -m uplink.plots $(RUN) doc/plots
 
 # ----------------------------------------------------------------------------
 # Block testbenches, tt only (recorded runs, not part of the test)
