@@ -7,7 +7,7 @@ CONFIGS := signoff/gilbert_core.toml signoff/upconverter.toml
 CORNERS := tt ss ff
 BLOCKS  := bias_gm lo_balun gilbert_core offset_dac output_stage
 
-.PHONY: all headers model gds extract sizing sizing-check unit signoff test blocks record-dac-axis record-core-caps record-quad-headroom crossings plots clean
+.PHONY: all headers model gds extract sizing sizing-check unit signoff test blocks record-dac-axis record-core-caps record-quad-headroom crossings area datasheet plots clean
 
 all: headers sizing-check model gds extract
 
@@ -69,6 +69,14 @@ signoff:
 	echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
 test: all unit signoff
+
+# estimate of the whole macro's area, from the drawn core's packing
+area: gds
+	$(PYTHON) -m uplink.area build/gds/gilbert_core.gds
+
+# datasheet tables from the result folders of a finished run (not part of the test)
+datasheet:
+	$(PYTHON) -m uplink.datasheet $(RUN) doc/datasheet.rst
 
 # datasheet plots from the result folders of a finished run (not part of the test)
 plots:

@@ -221,3 +221,33 @@ Each failure below was met in block or whole-macro ngspice runs.
 5.6 Bus spacing check matched en inside enb
    The layout script's own spacing check took the net en as part of enb by a substring test and
    reported a false clash. Fix: nets are matched by whole name.
+
+6. Behavioural model
+====================
+
+Each failure below was met in runs of the model bench (``uplink/modelbench.py``) at tt and, where
+stated, at ss and ff.
+
+6.1 PWL drive of the output stage took 91 s a run
+   The output stages were first driven by PWL sources holding every time point of the core's
+   recorded outputs, about 46,000 a side. ngspice set a breakpoint at each point, so one 700 ns run
+   of two output stages took 91 s, and six drive levels took longer than the whole-macro runs. Fix:
+   the core's outputs repeat every 500 ns window, so each side is rebuilt from its tones over that
+   window above 0.1% of the largest, 19 in the difference and 18 in the common mode at tt. The
+   rebuilt waveform differs from the recorded one by 1 mV rms against 214 mV, and a run takes 20 s.
+
+6.2 tanh compression too soft
+   With each block's compression as limit x tanh(x / limit), fitted at one compressed level, the
+   model at tt lost 0.7 dB of gain already at -20 dBm of IF power, read 8.53 dB against 8.99 dB on
+   the transistors, and put the output 1 dB point at -10.2 dBm, where the transistors had compressed
+   by only 0.15 dB. Both the IF pair and the output stage stay linear longer and then compress more
+   sharply than tanh. Fix: a limiter with a smoothness exponent, fitted over three IF levels for the
+   core and six drive levels for the stage, the narrowest limit over the compressed levels being
+   kept. At tt the gain error fell to 0.01 dB and the transistors compress by 0.5 dB at the model's
+   input 1 dB point, so the model's point is pessimistic by about 1 dB.
+
+6.3 Switching softness taken from a fixed fraction
+   The quad's switching voltage was first a fixed fifth of the LO amplitude at the pin, a number
+   from no run. Fix: it is solved from the ratio of the core output's tone at 3 fLO + fIF to the
+   upper sideband, 0.149 at tt, which gives 0.56 of the LO amplitude. The gain does not move with
+   it, because the core's gain is divided by the fundamental of the model's own switching function.

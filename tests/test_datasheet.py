@@ -1,0 +1,35 @@
+# ----------------------------------------------------------------------------
+# test_datasheet.py   Generated tables of the datasheet
+# ----------------------------------------------------------------------------
+import pytest
+
+from uplink import datasheet
+
+DOCUMENT = "Intro\n.. begin generated trim\nstale table\n.. end generated trim\nTail\n"
+
+
+def test_block_is_replaced_and_the_rest_kept():
+    text = datasheet.fill(DOCUMENT, {"trim": ("trim bench folders of a run", ["new table"])})
+    assert text.startswith("Intro\n.. begin generated trim\n")
+    assert "stale" not in text
+    assert "new table" in text
+    assert text.endswith(".. end generated trim\nTail\n")
+
+
+def test_missing_block_fails():
+    with pytest.raises(datasheet.DatasheetError, match="faults"):
+        datasheet.fill(DOCUMENT, {"faults": ("a run", ["table"])})
+
+
+def test_garbled_signoff_table_line_fails(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text("| Row | Limit | Worst |\n|---|---|---|\n| gain | at least 3 | 8.4 |\n| gain | 3 |\n")
+    with pytest.raises(datasheet.DatasheetError, match=":4:"):
+        datasheet.signoff_table(path)
+
+
+def test_bench_log_with_an_unparsed_figure_fails(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text("op1db_dbm = -7.85\ngain_error_db = 0.0x1\n")
+    with pytest.raises(datasheet.DatasheetError, match="not a number"):
+        datasheet.printed(path)

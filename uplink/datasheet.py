@@ -1,0 +1,205 @@
+# ----------------------------------------------------------------------------
+# datasheet.py   Datasheet tables from the result folders of a run
+# ----------------------------------------------------------------------------
+import argparse
+import json
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from uplink.modelbench import BenchError, read_card
+
+SIGNOFF_FOLDER = Path("build/signoff/upconverter")
+CONFIGURATIONS = ("gilbert_core", "upconverter")
+LIMITS_FILE = Path("signoff/upconverter.limits.toml")
+CORNERS = ("tt_1v80_27C", "ss_1v70_0C", "ff_1v90_70C")
+MODEL_FIGURES = ("op1db_dbm", "ip1db_dbm", "model_gain_db", "transistor_gain_db", "gain_error_db",
+                 "transistor_compression_at_model_ip1db_db")
+TRIM_FIGURES = ("inphase_dbc", "quadrature_dbc", "dac_step_drift", "held_code_cost_db")
+FIGURE = re.compile(r"^([a-z_][a-z_0-9]*) = (\S+)$")
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+
+def need(path):
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    return path
+
+
+def commit(root):
+    result = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if result.returncode != 0 or not result.stdout.strip():
+        raise DatasheetError(f"{root}: no commit to name the run by")
+    return result.stdout.strip()
+
+
+def signoff_table(path):
+    """Rows of the sign-off command's table.md, keyed by their description."""
+    rows = {}
+    lines = need(path).read_text().splitlines()
+    if len(lines) < 3 or not lines[0].startswith("| Row |"):
+        raise DatasheetError(f"{path}: not a sign-off table")
+    names = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    for number, line in enumerate(lines[2:], start=3):
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(names):
+            raise DatasheetError(f"{path}:{number}: {len(cells)} cells where {len(names)} were named")
+        rows[cells[0]] = dict(zip(names, cells))
+    return rows
+
+
+def printed(path):
+    """The name = value lines that a command bench printed."""
+    values = {}
+    for line in need(path).read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise DatasheetError(f"{path}: {line.strip()!r} is not a number") from None
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+def limit_text(spec):
+    if "min" in spec and "max" in spec:
+        return f"{spec['min']:g} to {spec['max']:g}"
+    if "min" in spec:
+        return f"at least {spec['min']:g}"
+    if "max" in spec:
+        return f"at most {spec['max']:g}"
+    return "none"
+
+
+def netlist(spec):
+    return "model" if spec["figure"].startswith("model.") else "extracted core"
+
+
+def list_table(title, header, rows, widths):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
+    for row in [header, *rows]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def characteristics(limits, table, run):
+    rows = []
+    for spec in limits["spec"]:
+        entry = table.get(spec["about"])
+        if entry is None:
+            raise DatasheetError(f"the sign-off table has no row for {spec['name']}")
+        kind = "stretch" if spec.get("stretch") else "binding"
+        status = entry["Status"].replace(" on the schematic", "")
+        rows.append([f"``{spec['name']}``", spec["about"], kind, f"{limit_text(spec)} {spec['unit']}",
+                     entry["Least"] or "-", entry["Greatest"] or "-", entry["Where"] or "-",
+                     netlist(spec), status])
+    header = ["Row", "Parameter", "Kind", "Limit", "Least", "Greatest", "Worst at", "Netlist", "Status"]
+    return list_table(f"Electrical characteristics, {run}", header, rows, (12, 30, 7, 9, 7, 7, 12, 8, 8))
+
+
+def model_tables(spec_folder, run):
+    figures, cards = {}, {}
+    for corner in CORNERS:
+        folder = spec_folder / "model" / corner
+        values = printed(folder / "command.log")
+        missing = [name for name in MODEL_FIGURES if name not in values]
+        if missing:
+            raise DatasheetError(f"{folder}/command.log: no {', '.join(missing)}")
+        figures[corner] = values
+        cards[corner] = read_card(folder / "model_card.spice")
+    rows = [[name] + [f"{figures[corner][name]:.3f}" for corner in CORNERS] for name in MODEL_FIGURES]
+    lines = list_table(f"Model bench figures, {run}", ["Figure"] + list(CORNERS), rows, (30, 12, 12, 12))
+    names = list(cards[CORNERS[0]])
+    rows = [[f"``{name}``"] + [f"{cards[corner][name]:.5g}" for corner in CORNERS] for name in names]
+    lines += list_table(f"Model parameters from the block runs, {run}", ["Parameter"] + list(CORNERS), rows,
+                        (30, 12, 12, 12))
+    return lines
+
+
+def trim_table(spec_folder, limits, run):
+    samples = next(spec["samples"] for spec in limits["spec"] if spec["name"] == "carrier_leakage")
+    rows = []
+    for corner in CORNERS:
+        values = {name: [] for name in TRIM_FIGURES}
+        for sample in range(1, samples + 1):
+            figures = printed(spec_folder / "trim" / f"{corner}_sample_{sample}" / "command.log")
+            for name in TRIM_FIGURES:
+                if name not in figures:
+                    raise DatasheetError(f"{corner} sample {sample}: the trim bench printed no {name}")
+                values[name].append(figures[name])
+        rows.append([corner, f"{max(values['inphase_dbc']):.1f} dBc", f"{max(values['quadrature_dbc']):.1f} dBc",
+                     f"{min(values['dac_step_drift']):.2f} to {max(values['dac_step_drift']):.2f}",
+                     f"{max(values['held_code_cost_db']):.2f} dB"])
+    header = ["Corner", "In phase, worst", "Quadrature, worst", "DAC step over the tester's", "Cost of the held code, worst"]
+    return list_table(f"Parts of the trimmed leakage, {samples} dies a corner, {run}", header, rows, (14, 12, 12, 14, 14))
+
+
+def faults_table(reports, run):
+    rows = []
+    for configuration, report in reports.items():
+        checks = report.get("checks", {})
+        if "faults" not in checks:
+            raise DatasheetError(f"the sign-off report of {configuration} has no faults check")
+        rows += [[f"``{item['name']}``", configuration, item["status"], item["text"]]
+                 for item in checks["faults"].get("items", [])]
+    lines = list_table(f"Planted faults, {run}", ["Fault", "Configuration", "Status", "Result"], rows, (20, 14, 8, 58))
+    for configuration, report in reports.items():
+        lines.append(f"``signoff/{configuration}.toml`` ended in SIGNOFF {report.get('verdict', '?').upper()}.")
+    return lines + [""]
+
+
+def fill(text, blocks):
+    """Replace the body of each generated block of a document, between its begin and end markers."""
+    for name, (source, lines) in blocks.items():
+        begin, end = f".. begin generated {name}\n", f".. end generated {name}\n"
+        if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+            raise DatasheetError(f"the document needs one generated block {name}")
+        head, rest = text.split(begin)
+        _, tail = rest.split(end)
+        body = [f".. Written by uplink/datasheet.py from the {source}; do not edit.", "", *lines]
+        text = head + begin + "\n" + "\n".join(body) + "\n" + end + tail
+    return text
+
+
+def main():
+    parser = argparse.ArgumentParser(description="fill the datasheet's generated tables from a run")
+    parser.add_argument("run_root", type=Path, help="root of the project clone that ran make test")
+    parser.add_argument("document", type=Path)
+    args = parser.parse_args()
+    root = args.run_root
+    try:
+        run = f"CI run on commit {commit(root)}"
+        limits = tomllib.loads(need(root / LIMITS_FILE).read_text())
+        folder = root / SIGNOFF_FOLDER
+        reports = {name: json.loads(need(folder.parent / name / "report.json").read_text()) for name in CONFIGURATIONS}
+        blocks = {
+            "characteristics": (f"sign-off table of the {run}",
+                                characteristics(limits, signoff_table(folder / "spec" / "table.md"), run)),
+            "model": (f"model bench folders of the {run}", model_tables(folder / "spec", run)),
+            "trim": (f"trim bench folders of the {run}", trim_table(folder / "spec", limits, run)),
+            "faults": (f"sign-off reports of the {run}", faults_table(reports, run)),
+        }
+        text = fill(need(args.document).read_text(), blocks)
+    except (DatasheetError, BenchError, OSError, KeyError, tomllib.TOMLDecodeError, json.JSONDecodeError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    args.document.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
