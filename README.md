@@ -8,7 +8,12 @@ offset DAC.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices, sized from gm/ID tables that
 the project generates in ngspice. The Gilbert core is drawn, and every bench of the macro simulates
-its extracted netlist with the other four blocks as schematics.
+its extracted netlist with the other four blocks as schematics. A Verilog-A model, whose parameters
+come from block runs at each corner, carries the output compression and the long records. The
+datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+
+The macro contains no logic. The trim code and the enable are static pins and the trim search runs
+on the tester, so no synthesis flow and no logic fault apply.
 
 ## 1. Block diagram
 
@@ -118,9 +123,9 @@ junction estimates, the LO lines of the layout, which do not cross, and the drif
 
 ## 4. Tools and commands
 
-The project needs ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3
-with NumPy, pytest and gdstk, and the sign-off command `signoff`, which holds every figure to the
-specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+The project needs ngspice, OpenVAF, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`,
+Python 3 with NumPy, pytest, gdstk and matplotlib, and the sign-off command `signoff`, which holds
+every figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending` with its reason.
 
 The build and the test command are:
@@ -131,7 +136,8 @@ make test
 ```
 
 `make` writes the model headers for the block testbenches, checks that the committed gm/ID tables
-are what the generator gives on this kit, draws the Gilbert core into `build/gds/` (`make gds`),
+are what the generator gives on this kit, compiles the Verilog-A model into `build/model/`
+(`make model`), draws the Gilbert core into `build/gds/` (`make gds`),
 and extracts it with each device's fingers merged (`make extract`). `make test` runs the unit tests,
 then `signoff run` whole on each configuration in `signoff/` (`gilbert_core.toml` for the drawn
 core's DRC, LVS and extraction, `upconverter.toml` for the macro), then prints `signoff/pending`.
@@ -146,6 +152,11 @@ Recorded runs outside the test are make targets, listed below.
 | `make record-core-caps` | Extracted capacitance of dacp against dacn and lop against lon, net by net |
 | `make record-dac-axis` | Leakage phasor at codes -32, 0 and +31 at tt without mismatch |
 | `make blocks` | Block testbenches under `benches/blocks/` at tt |
+| `make record-model-band` | Model compression and output spectrum at 824, 836 and 849 MHz at each corner, from a run's model cards |
+| `make record-model-trim` | Tester trim of 200 dies on the model at each corner, from a run's model cards |
+| `make area` | Estimate of the whole macro's area from the drawn core's packing |
+| `make datasheet` | Generated tables of the datasheet from a finished run (`RUN=` its root) |
+| `make plots` | Datasheet plots from a finished run (`RUN=` its root) |
 
 ## 5. CPU time
 
@@ -171,6 +182,7 @@ took about 18 minutes of wall time, under the 30 minutes planned.
 
 | Document | Contents |
 |---|---|
+| `doc/datasheet.rst` | Datasheet: function, pins, operating conditions, every row of the specification, model, trim, layout, crossings |
 | `doc/design_review.rst` | Findings of the design review, with the test or run that covers each |
 | `doc/design_notes.rst` | Design failures met so far, each with its cause and fix |
 | `doc/crossings.rst` | Figures at the crossings of the operating ranges |
