@@ -111,3 +111,18 @@ record-quad-headroom:
 	for corner in ss_1v70_0C ff_1v90_70C; do \
 	  signoff sim records/records.toml quad_headroom --corner $$corner --samples 20 --out build/rec_quad_$$corner -j 2 || exit 1; \
 	done
+
+# ----------------------------------------------------------------------------
+# Records of the Verilog-A model from a run's cards (recorded runs, not part of the test)
+# ----------------------------------------------------------------------------
+SPEC ?= build/signoff/upconverter/spec
+
+.PHONY: record-model-band record-model-trim
+
+# gain, compression and output tones over the band at each corner
+record-model-band: model
+	$(PYTHON) -m uplink.modelrecords band $(SPEC) build/records/model_band
+
+# tester trim of 200 dies at tt, the held code at each corner
+record-model-trim: model
+	$(PYTHON) -m uplink.modelrecords trim $(SPEC) build/records/model_trim
