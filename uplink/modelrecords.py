@@ -231,8 +231,9 @@ def band(spec, folder, osdi):
               "own leakage at code 0.",
               "The model has no path from the IF to the output at the IF, so its IF column is numerical residue "
               "and stands for no circuit.",
-              "The model's core and output stage have no frequency response, so its 3 fLO products are not shaped "
-              "by the output stage as the transistors' are.",
+              "The model's core and output stage have no frequency response, so its figures are flat over the band "
+              "by construction",
+              "and its 3 fLO products are not shaped by the output stage as the transistors' are.",
               cpu_line(runs)]
     return lines
 

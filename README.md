@@ -146,6 +146,8 @@ Recorded runs outside the test are make targets, listed below.
 | `make record-core-caps` | Extracted capacitance of dacp against dacn and lop against lon, net by net |
 | `make record-dac-axis` | Leakage phasor at codes -32, 0 and +31 at tt without mismatch |
 | `make blocks` | Block testbenches under `benches/blocks/` at tt |
+| `make record-model-band SPEC=RUN/build/signoff/upconverter/spec` | Model gain, 1 dB compression and output tones at 824, 836 and 849 MHz at each corner, from a run's model cards |
+| `make record-model-trim SPEC=RUN/build/signoff/upconverter/spec` | Model trim of 200 dies at seed 1, the code found at tt and held at each corner, offset sigma from the run's `values.csv` |
 
 ## 5. CPU time
 
