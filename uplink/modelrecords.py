@@ -344,6 +344,10 @@ def main():
         if not osdi.is_file():
             raise RecordError(f"{osdi} is missing; make model builds it")
         folder.mkdir(parents=True, exist_ok=True)
+
+        # results of an earlier run go first, so a failed run leaves none behind
+        for stale in ("summary.txt", f"model_{args.record}.csv", "search_trace.txt"):
+            (folder / stale).unlink(missing_ok=True)
         record = band if args.record == "band" else trim_record
         lines = record(Path(args.spec).resolve(), folder, osdi)
     except (RecordError, modelbench.BenchError, modelfit.FitError, spectrum.WaveformError, trim.TrimError,
