@@ -152,11 +152,11 @@ Recorded runs outside the test are make targets, listed below.
 | `make record-core-caps` | Extracted capacitance of dacp against dacn and lop against lon, net by net |
 | `make record-dac-axis` | Leakage phasor at codes -32, 0 and +31 at tt without mismatch |
 | `make blocks` | Block testbenches under `benches/blocks/` at tt |
-| `make record-model-band` | Model compression and output spectrum at 824, 836 and 849 MHz at each corner, from a run's model cards |
-| `make record-model-trim` | Tester trim of 200 dies on the model at each corner, from a run's model cards |
+| `make record-model-band SPEC=RUN/build/signoff/upconverter/spec` | Model gain, 1 dB compression and output tones at 824, 836 and 849 MHz at each corner, from a run's model cards |
+| `make record-model-trim SPEC=RUN/build/signoff/upconverter/spec` | Model trim of 200 dies at seed 1, the code found at tt and held at each corner, offset sigma from the run's `values.csv` |
 | `make area` | Estimate of the whole macro's area from the drawn core's packing |
-| `make datasheet` | Generated tables of the datasheet from a finished run (`RUN=` its root) |
-| `make plots` | Datasheet plots from a finished run (`RUN=` its root) |
+| `make datasheet RUN=ROOT` | Generated tables of the datasheet from the result folders of a finished run |
+| `make plots RUN=ROOT` | Datasheet plots from the result folders of a finished run |
 
 ## 5. CPU time
 
