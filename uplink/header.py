@@ -52,6 +52,14 @@ def header(process="tt", vdd=1.8, temp=27.0, res="typ", cap="typ", seed=None, op
     return "\n".join(lines) + "\n"
 
 
+def signoff_paths(bench):
+    """Run folder, corner header and netlist that the sign-off command gives a command bench."""
+    try:
+        return tuple(Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    except KeyError as missing:
+        raise SystemExit(f"{bench}: {missing} is not set") from None
+
+
 def main():
     parser = argparse.ArgumentParser(description="write a SKY130 model header")
     parser.add_argument("--process", default="tt")

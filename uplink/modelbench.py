@@ -2,7 +2,6 @@
 # modelbench.py   Model parameters from block runs, then the model's figures
 # ----------------------------------------------------------------------------
 import math
-import os
 import re
 import subprocess
 import sys
@@ -11,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from uplink import modelfit, spectrum, stimulus
+from uplink.header import signoff_paths
 
 F_RF = 836e6
 F_LO = F_RF - stimulus.F_IF
@@ -212,7 +212,7 @@ def core_lines(runner, stage, available_dbm, code, stop, start):
               "ridlen stage_inn 0 1meg"]
     lines += control(
         "save core_outp core_outn lo ifp ifn vsupply#branch vlo#branch vifp#branch",
-        f"tran 5p {stop:.6g} {start:.6g} {MAX_STEP:.6g}",
+        f"tran 5p {stop:.10g} {start:.6g} {MAX_STEP:.6g}",
         "let core_p = v(core_outp)",
         "let core_n = v(core_outn)",
         "let lo_pin = v(lo)",
@@ -273,7 +273,7 @@ def stage_run(runner, drive, scale):
     lines += tone_sources("vinp", "stage_inp", common + half) + tone_sources("vinn", "stage_inn", common + negative)
     lines += control(
         "save outp outn stage_inp stage_inn",
-        f"tran 5p {SETTLE + WINDOW:.6g} {SETTLE / 2:.6g} {MAX_STEP:.6g}",
+        f"tran 5p {SETTLE + WINDOW:.10g} {SETTLE / 2:.6g} {MAX_STEP:.6g}",
         "let vout = v(outp) - v(outn)",
         "let vin = v(stage_inp) - v(stage_inn)",
         "let out_cm = (v(outp) + v(outn)) / 2",
@@ -313,7 +313,7 @@ def chain_run(runner, available_dbm):
     lines += stimulus.code(0) + [f"rload outp outn {LOAD_OHM:g}", f"xmacro {stimulus.PINS} upconverter"]
     lines += control(
         "save outp outn",
-        f"tran 5p {SETTLE + WINDOW:.6g} {SETTLE / 2:.6g} {MAX_STEP:.6g}",
+        f"tran 5p {SETTLE + WINDOW:.10g} {SETTLE / 2:.6g} {MAX_STEP:.6g}",
         "let vout = v(outp) - v(outn)",
         f"wrdata {name}.txt vout")
     runner.run(name, lines)
@@ -344,7 +344,7 @@ def model_deck(osdi, card, vdd, available_dbm, output, f_lo=F_LO, code=0, settle
              f".param vdd={vdd:g}", f".include {card}"]
     lines += stimulus.supply() + stimulus.lo(f_lo) + stimulus.intermediate(amplitude) + stimulus.code(code)
     lines += [f"rload outp outn {LOAD_OHM:g}", f"nmacro {stimulus.PINS} upconverter_model"]
-    lines += control(f"tran 5p {settle + window:.6g} {settle / 2:.6g} {MAX_STEP:.6g}",
+    lines += control(f"tran 5p {settle + window:.10g} {settle / 2:.6g} {MAX_STEP:.6g}",
                      "let vout = v(outp) - v(outn)",
                      f"wrdata {output} vout")
     return lines
@@ -460,14 +460,7 @@ def extract(runner):
 
 
 def main():
-    environment = os.environ
-    try:
-        folder = Path(environment["SIGNOFF_DIR"])
-        header = Path(environment["SIGNOFF_HEADER"])
-        netlist = Path(environment["SIGNOFF_NETLIST"])
-    except KeyError as missing:
-        print(f"model: {missing} is not set", file=sys.stderr)
-        return 2
+    folder, header, netlist = signoff_paths("model")
     root = Path.cwd()
     osdi = root / "build/model/upconverter.osdi"
     runner = Runner(folder, header, netlist, root)

@@ -60,9 +60,14 @@ def switching_voltage(amplitude, third_over_first):
         return low
     if ratio(high) >= third_over_first:
         raise FitError(f"a third over first harmonic of {third_over_first:.4g} is softer than any switching")
+    return bisect_log(lambda voltage: ratio(voltage) > third_over_first, low, high)
+
+
+def bisect_log(below, low, high):
+    """The point between low and high where below(x) turns false, halving the span in log(x)."""
     for _ in range(BISECTIONS):
         middle = math.sqrt(low * high)
-        if ratio(middle) > third_over_first:
+        if below(middle):
             low = middle
         else:
             high = middle
@@ -118,13 +123,7 @@ def solve_limit(compression_of, target):
         return high
     if compression_of(low) >= target:
         raise FitError(f"a compression ratio of {target:.4g} lies beyond the narrowest limit")
-    for _ in range(BISECTIONS):
-        middle = math.sqrt(low * high)
-        if compression_of(middle) < target:
-            low = middle
-        else:
-            high = middle
-    return math.sqrt(low * high)
+    return bisect_log(lambda limit: compression_of(limit) < target, low, high)
 
 
 def fit_limiter(levels, floor_db=FIT_FLOOR_DB):

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from uplink import spectrum, stimulus
-from uplink.header import header
+from uplink.header import header, signoff_paths
 
 CODES = 64
 OFFSET = 32
@@ -213,15 +213,8 @@ def residual_parts(trimmed, reference, code, reference_code, tester_step):
 
 
 def main():
-    environment = os.environ
-    try:
-        folder = Path(environment["SIGNOFF_DIR"])
-        corner_header = Path(environment["SIGNOFF_HEADER"])
-        netlist = Path(environment["SIGNOFF_NETLIST"])
-    except KeyError as missing:
-        print(f"trim: {missing} is not set", file=sys.stderr)
-        return 2
-    seed_text = environment.get("SIGNOFF_SEED", "").strip()
+    folder, corner_header, netlist = signoff_paths("trim")
+    seed_text = os.environ.get("SIGNOFF_SEED", "").strip()
     seed = int(seed_text) if seed_text else None
     root = Path.cwd()
     log = []
