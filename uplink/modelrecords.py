@@ -26,10 +26,6 @@ LO_SETTLE = 10e-9
 LO_CYCLES = 16
 LEAKAGE_LIMITS_DBC = (-30.0, -40.0)
 
-# The deck prints its stop time to six digits, which can fall short of the window's end,
-# so every run goes on 0.1 ns past the window that is read.
-STOP_MARGIN = 0.1e-9
-
 # output tones at -20 dBm, as multiples of the LO and IF frequencies
 PRODUCTS = (("lower_sideband", 1, -1),
             ("lo", 1, 0),
@@ -132,7 +128,7 @@ class ModelRuns:
     def tones(self, name, card, vdd, available_dbm, f_lo, frequencies, window, code=0, settle=modelbench.SETTLE):
         """Complex output peaks at each frequency over the window after settle."""
         lines = modelbench.model_deck(self.osdi, card, vdd, available_dbm, f"{name}.txt", f_lo=f_lo, code=code,
-                                      settle=settle, window=window + STOP_MARGIN)
+                                      settle=settle, window=window)
         self.runner.run(name, lines)
         self.count += 1
         columns = self.runner.waveform(name)
