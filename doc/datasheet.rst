@@ -125,6 +125,202 @@ No figure in this datasheet comes from a schematic of the Gilbert core.
 
 .. begin generated characteristics
 
+.. Written by uplink/datasheet.py from the sign-off table of the CI run on commit 554ccca; do not edit.
+
+.. list-table:: Electrical characteristics, CI run on commit 554ccca
+   :header-rows: 1
+   :widths: 12 30 7 9 7 7 12 8 8
+
+   * - Row
+     - Parameter
+     - Kind
+     - Limit
+     - Least
+     - Greatest
+     - Worst at
+     - Netlist
+     - Status
+   * - ``conversion_gain``
+     - Conversion gain, upper sideband over available IF power, 100 ohm differential load, transistors with the extracted core
+     - binding
+     - at least 3 dB
+     - 8.401
+     - 9.044
+     - ff_1v90_70C f_rf=849000000.0
+     - extracted core
+     - met
+   * - ``carrier_leakage``
+     - LO leakage over the upper sideband at 836 MHz, code set at tt, 1.8 V, 27 C and held
+     - binding
+     - at most -30 dBc
+     - -62.899
+     - -40.007
+     - ff_1v90_70C sample 6
+     - extracted core
+     - met
+   * - ``wake_time``
+     - Enable to output within 1 dB of settled, bias starting from zero
+     - binding
+     - at most 2 us
+     - 0.6
+     - 1
+     - ss_1v70_0C
+     - extracted core
+     - met
+   * - ``standby_current``
+     - Supply current with enable low
+     - binding
+     - at most 2 uA
+     - 0.018849
+     - 0.018849
+     - ff_1v90_70C
+     - extracted core
+     - met
+   * - ``active_current``
+     - Supply current with LO and IF applied
+     - binding
+     - at most 20 mA
+     - 16.211
+     - 16.211
+     - tt_1v80_27C f_rf=836000000.0
+     - extracted core
+     - met
+   * - ``output_return_loss_p``
+     - Output return loss of outp against 50 ohm, worst over 824 to 849 MHz
+     - binding
+     - at most -10 dB
+     - -23.959
+     - -19.455
+     - ff_1v90_70C
+     - extracted core
+     - met
+   * - ``output_return_loss_n``
+     - Output return loss of outn against 50 ohm, worst over 824 to 849 MHz
+     - binding
+     - at most -10 dB
+     - -23.958
+     - -19.455
+     - ff_1v90_70C
+     - extracted core
+     - met
+   * - ``output_p1db``
+     - Output 1 dB compression of the upper sideband into 100 ohm differential, model
+     - binding
+     - at least -12 dBm
+     - -9.691
+     - -5.894
+     - ss_1v70_0C
+     - model
+     - met
+   * - ``function_typical``
+     - Whole circuit on transistors, conversion gain at 836 MHz
+     - binding
+     - at least 3 dB
+     - 8.993
+     - 8.993
+     - tt_1v80_27C f_rf=836000000.0
+     - extracted core
+     - met
+   * - ``conversion_gain_low_supply_hot``
+     - Whole circuit on transistors, conversion gain at 836 MHz at 1.7 V and 70 C
+     - binding
+     - at least 3 dB
+     - 8.14
+     - 8.221
+     - ff_1v90_70C f_rf=836000000.0 temp=70 vdd=1.7
+     - extracted core
+     - met
+   * - ``power_up_function``
+     - Whole circuit on transistors, conversion gain at 836 MHz once settled after enable from zero bias
+     - binding
+     - at least 3 dB
+     - 8.314
+     - 8.906
+     - ff_1v90_70C
+     - extracted core
+     - met
+   * - ``bias_startup``
+     - Beta-multiplier reference current after a supply ramp from zero with enable high
+     - binding
+     - at least 5 uA
+     - 16.447
+     - 26.785
+     - ss_1v70_0C ramp_s=1e-06
+     - extracted core
+     - met
+   * - ``bias_loop_gain``
+     - Peak magnitude of the beta-multiplier loop gain, loop broken at the mirror gate
+     - binding
+     - at most -3 dB
+     - -8.0978
+     - -7.972
+     - ff_1v90_70C
+     - extracted core
+     - met
+   * - ``if_cm_loop_phase_margin``
+     - Phase margin of the IF common-mode regulator loop, worst of a floating IF source and one AC-coupled by 1 nF a pin
+     - binding
+     - at least 45 deg
+     - 58.646
+     - 59.86
+     - ss_1v70_0C
+     - extracted core
+     - met
+   * - ``model_gain_error``
+     - Model conversion gain against the transistors at 836 MHz, magnitude of the difference
+     - binding
+     - at most 1 dB
+     - 0.012
+     - 0.073
+     - ff_1v90_70C
+     - model
+     - met
+   * - ``if_offset_sigma``
+     - Input-referred offset of the IF pair before trim, sigma of 20 samples at tt
+     - binding
+     - at most 2 mV
+     - 0.26645
+     - 0.26645
+     - tt_1v80_27C, sigma of 20 samples
+     - extracted core
+     - met
+   * - ``dac_span``
+     - Input-referred span of the offset DAC from code -32 to +31, about 16 mV
+     - binding
+     - 14.4 to 17.6 mV
+     - 16.878
+     - 16.878
+     - tt_1v80_27C
+     - extracted core
+     - met
+   * - ``carrier_leakage_untrimmed``
+     - LO leakage over the upper sideband at 836 MHz with code 0, printed beside the trimmed value
+     - stretch
+     - none
+     - -52.794
+     - -31.139
+     - -
+     - extracted core
+     - measured (stretch)
+   * - ``carrier_leakage_stretch``
+     - LO leakage after trim, stretch goal
+     - stretch
+     - at most -40 dBc
+     - -62.899
+     - -40.007
+     - ff_1v90_70C sample 6
+     - extracted core
+     - met (stretch)
+   * - ``if_feedthrough``
+     - IF tone at the output over the upper sideband, stretch goal
+     - stretch
+     - at most -30 dBc
+     - -50.192
+     - -20.723
+     - ss_1v70_0C sample 11
+     - extracted core
+     - missed (stretch)
+
 .. end generated characteristics
 
 5. Typical characteristics
@@ -219,12 +415,256 @@ the parameters at each corner.
 
 .. begin generated model
 
+.. Written by uplink/datasheet.py from the model bench folders of the CI run on commit 554ccca; do not edit.
+
+.. list-table:: Model bench figures, CI run on commit 554ccca
+   :header-rows: 1
+   :widths: 30 12 12 12
+
+   * - Figure
+     - tt_1v80_27C
+     - ss_1v70_0C
+     - ff_1v90_70C
+   * - op1db_dbm
+     - -7.854
+     - -9.691
+     - -5.894
+   * - ip1db_dbm
+     - -16.162
+     - -18.210
+     - -13.548
+   * - model_gain_db
+     - 9.005
+     - 8.934
+     - 8.524
+   * - transistor_gain_db
+     - 8.993
+     - 8.987
+     - 8.451
+   * - gain_error_db
+     - 0.012
+     - 0.052
+     - 0.073
+   * - transistor_compression_at_model_ip1db_db
+     - 0.505
+     - 0.346
+     - 0.574
+
+.. list-table:: Model parameters from the block runs, CI run on commit 554ccca
+   :header-rows: 1
+   :widths: 30 12 12 12
+
+   * - Parameter
+     - tt_1v80_27C
+     - ss_1v70_0C
+     - ff_1v90_70C
+   * - ``supply_current_active``
+     - 0.016126
+     - 0.012985
+     - 0.021203
+   * - ``supply_current_standby``
+     - 4.2662e-10
+     - 2.953e-10
+     - 2.777e-09
+   * - ``lo_input_resistance``
+     - 49.737
+     - 55.798
+     - 43.585
+   * - ``lo_input_capacitance``
+     - 1.1446e-13
+     - 1.1232e-13
+     - 1.1656e-13
+   * - ``lo_switching_voltage``
+     - 0.056069
+     - 0.064638
+     - 0.049855
+   * - ``lo_frequency``
+     - 8.26e+08
+     - 8.26e+08
+     - 8.26e+08
+   * - ``lo_nominal_amplitude``
+     - 0.099675
+     - 0.10541
+     - 0.09309
+   * - ``if_input_resistance``
+     - 49.908
+     - 56.001
+     - 43.677
+   * - ``if_input_capacitance``
+     - 2.756e-12
+     - 2.7512e-12
+     - 2.7619e-12
+   * - ``if_common_mode``
+     - 1.0207
+     - 1.0038
+     - 1.0571
+   * - ``core_conversion_gain``
+     - 4.7224
+     - 4.6148
+     - 4.6463
+   * - ``switching_fundamental``
+     - 1.0785
+     - 1.0457
+     - 1.0957
+   * - ``if_linear_range``
+     - 0.10932
+     - 0.10078
+     - 0.18743
+   * - ``if_limiter_smoothness``
+     - 3
+     - 3
+     - 1.5
+   * - ``offset_voltage``
+     - -6.4524e-06
+     - -5.7626e-06
+     - -3.6596e-06
+   * - ``dac_step_voltage``
+     - 0.00027072
+     - 0.00022742
+     - 0.00032701
+   * - ``leakage_quadrature``
+     - -0.0004273
+     - -0.00040432
+     - -0.00043232
+   * - ``stage_gain``
+     - 1.222
+     - 1.2975
+     - 1.1407
+   * - ``stage_output_limit``
+     - 0.6365
+     - 0.5179
+     - 0.82785
+   * - ``stage_limiter_smoothness``
+     - 1.5
+     - 1.5
+     - 1.5
+   * - ``output_resistance``
+     - 48.879
+     - 55.855
+     - 41.394
+   * - ``output_common_mode``
+     - 0.68212
+     - 0.57769
+     - 0.76833
+
 .. end generated model
 
 6.3 Records with the model
 --------------------------
 
-RECORDS
+Two records that are too long for CI use the model. Both were run by ``uplink/modelrecords.py`` on
+the model cards of the CI run on commit 554ccca, one ngspice run at a time, and every figure in
+them comes from the model.
+
+``make record-model-band`` sweeps the IF power from -35 to 0 dBm at 824, 836 and 849 MHz at each
+corner, with the LO 10 MHz below, and reads the output tones at -20 dBm. It took 207 s of ngspice
+time in 324 runs. Its results are listed below, the tones in dBc of the upper sideband.
+
+.. list-table:: Model over the band, model cards of the CI run on commit 554ccca
+   :header-rows: 1
+   :widths: 14 11 11 11 11 11 11 11 9
+
+   * - Corner
+     - Small-signal gain
+     - Gain at -20 dBm
+     - Input 1 dB point
+     - Output 1 dB point
+     - Lower sideband
+     - LO at code 0
+     - 3 fLO - fIF and 3 fLO + fIF
+     - Output 1 dB point, -12 dBm least
+   * - tt_1v80_27C
+     - 9.31 dB
+     - 9.00 dB
+     - -16.16 dBm
+     - -7.85 to -7.86 dBm
+     - 0.00 dBc
+     - -53.8 dBc
+     - -16.0 dBc
+     - met at every frequency
+   * - ss_1v70_0C
+     - 9.52 dB
+     - 8.93 dB
+     - -18.21 dBm
+     - -9.69 dBm
+     - 0.00 dBc
+     - -54.6 dBc
+     - -16.3 dBc
+     - met at every frequency
+   * - ff_1v90_70C
+     - 8.65 dB
+     - 8.52 dB
+     - -13.55 dBm
+     - -5.89 to -5.90 dBm
+     - 0.00 dBc
+     - -53.0 dBc
+     - -15.8 dBc
+     - met at every frequency
+
+The model has no frequency response in its core or output stage, so these figures are flat over
+the band by construction. On the transistors the gain falls by 0.10 dB from 824 to 849 MHz at tt
+(section 4). The model has no path from the IF to the output at the IF, so the IF feedthrough comes
+from the trim bench alone. The products at 3 fLO are those of the model's switching function, set
+by the third harmonic at the core's output, and are not shaped by the output stage.
+
+``make record-model-trim`` trims 200 dies at seed 1. Each die's input-referred offset is the tt
+card's offset plus a normal draw with the sigma of the ``if_offset_sigma`` row of the same run
+(0.2665 mV, itself from 20 samples). The code is found at the tt card by the tester's search of
+section 7 and held at each corner's card, and the leakage is read in dBc of the model's upper
+sideband at -20 dBm of IF. It took 84 s of ngspice time in 3,003 runs. Its results are listed
+below.
+
+.. list-table:: Model trim of 200 dies, model cards of the CI run on commit 554ccca
+   :header-rows: 1
+   :widths: 16 12 12 12 14 14 14 8
+
+   * - Corner
+     - Trimmed, worst
+     - Trimmed, median
+     - Trimmed, best
+     - Dies above -30 dBc
+     - Dies above -40 dBc
+     - Untrimmed, worst
+     - Codes
+   * - tt_1v80_27C
+     - -43.6 dBc
+     - -49.2 dBc
+     - -53.6 dBc
+     - 0
+     - 0
+     - -29.1 dBc
+     - -3 to +3
+   * - ss_1v70_0C
+     - -40.0 dBc
+     - -50.0 dBc
+     - -54.1 dBc
+     - 0
+     - 1
+     - -29.3 dBc
+     - -3 to +3
+   * - ff_1v90_70C
+     - -38.1 dBc
+     - -46.8 dBc
+     - -52.9 dBc
+     - 0
+     - 12
+     - -28.6 dBc
+     - -3 to +3
+
+The model gives every die the nominal die's quadrature part, so this record shows the search, the
+DAC's quantization and the drift of its step between corners, but not the spread of the quadrature
+part with mismatch, which only the transistor trim bench of section 7 shows.
+
+6.4 Limits of the model
+-----------------------
+
+The model's output 1 dB point errs low. In the same run the transistors compressed by 0.35 to
+0.57 dB at the model's input 1 dB point (table of section 6.2), so the model is pessimistic by
+about 1 dB of input level. The model takes the core's conversion into the output stage's input as
+a voltage gain into the impedance with which the bench loads the core, not as a transconductance
+with the core's own output impedance. It carries no noise, no frequency response in its signal
+path, no IF feedthrough, and no mismatch, and it holds the LO level dependence only through its
+switching function.
 
 7. Trim procedure
 =================
@@ -245,6 +685,33 @@ below gives the worst of each part, the DAC step at the corner over the tester's
 and the loss from holding the tester's code against the code that the corner would choose.
 
 .. begin generated trim
+
+.. Written by uplink/datasheet.py from the trim bench folders of the CI run on commit 554ccca; do not edit.
+
+.. list-table:: Parts of the trimmed leakage, 20 dies a corner, CI run on commit 554ccca
+   :header-rows: 1
+   :widths: 14 12 12 14 14
+
+   * - Corner
+     - In phase, worst
+     - Quadrature, worst
+     - DAC step over the tester's
+     - Cost of the held code, worst
+   * - tt_1v80_27C
+     - -44.4 dBc
+     - -44.4 dBc
+     - 0.98 to 1.02
+     - 0.00 dB
+   * - ss_1v70_0C
+     - -44.0 dBc
+     - -41.1 dBc
+     - 0.76 to 0.84
+     - 4.45 dB
+   * - ff_1v90_70C
+     - -40.7 dBc
+     - -48.5 dBc
+     - 1.18 to 1.25
+     - 3.35 dB
 
 .. end generated trim
 
@@ -305,15 +772,48 @@ a copy of the project and reruns the check that must catch it.
 
 .. begin generated faults
 
+.. Written by uplink/datasheet.py from the sign-off reports of the CI run on commit 554ccca; do not edit.
+
+.. list-table:: Planted faults, CI run on commit 554ccca
+   :header-rows: 1
+   :widths: 20 14 8 58
+
+   * - Fault
+     - Configuration
+     - Status
+     - Result
+   * - ``quad_source_on_drain_fingers``
+     - gilbert_core
+     - pass
+     - caught by lvs:gilbert_core: the ports dacp and outp are shorted
+   * - ``dac_msb_cell_units``
+     - upconverter
+     - pass
+     - caught by spec:dac_span: 12.761 mV (at least 14.4, at most 17.6) at tt_1v80_27C
+   * - ``follower_sink_half_units``
+     - upconverter
+     - pass
+     - caught by spec:output_p1db: -15.965 dBm (at least -12) at ss_1v70_0C; 3 values from -15.965 to -10.992, 2 outside
+
+``signoff/gilbert_core.toml`` ended in SIGNOFF PASS.
+``signoff/upconverter.toml`` ended in SIGNOFF PASS.
+
 .. end generated faults
 
-VERIFICATION
+Except for the crossings of section 10, the figures of this datasheet come from one run of
+``.ci/run`` in a fresh clone of commit 554ccca
+with an empty HOME, on 8 cores. It exited 0 after 29 minutes and 43 seconds of wall time, within
+the 30 minutes aimed at. Of that, the macro's rows took 21 minutes and the fault check, which
+reruns the model bench at the three corners with the follower sink halved, took 7 minutes. The
+model bench took 1,238 s of single-thread run time for its three corners against the 720 s
+planned, because each corner takes 19 ngspice runs, of which three core runs and two whole-macro
+runs of about 60 s each dominate.
 
 12. Open items
 ==============
 
 The items below stand in ``signoff/pending``, which CI prints. None of them is a row of the
-specification, and each is a finding of the design review that is not yet closed.
+specification. The first three are findings of the design review that are not yet closed.
 
 .. list-table::
    :header-rows: 1
@@ -332,3 +832,11 @@ specification, and each is a finding of the design review that is not yet closed
    * - LO line crossing
      - The LO lines of the drawn core mirror each other but do not cross. Each quad device would
        have to be split into halves in a 2 x 4 array.
+   * - Repeated search codes
+     - The tester's search measures one of codes -16 and +16 a second time, and its ninth run can
+       repeat a code, so a die takes nine transients where seven or eight distinct codes give the
+       same choice. This costs test time only.
+   * - Sign-off table
+     - For the printed row ``carrier_leakage_untrimmed``, which has no limit, the sign-off command's
+       own table gives the first sample's value as the worst. The row gates nothing, and the table
+       of section 4 shows no worst for it.

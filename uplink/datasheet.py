@@ -79,9 +79,7 @@ def limit_text(spec):
         return f"{spec['min']:g} to {spec['max']:g}"
     if "min" in spec:
         return f"at least {spec['min']:g}"
-    if "max" in spec:
-        return f"at most {spec['max']:g}"
-    return "none"
+    return f"at most {spec['max']:g}"
 
 
 def netlist(spec):
@@ -104,8 +102,11 @@ def characteristics(limits, table, run):
             raise DatasheetError(f"the sign-off table has no row for {spec['name']}")
         kind = "stretch" if spec.get("stretch") else "binding"
         status = entry["Status"].replace(" on the schematic", "")
-        rows.append([f"``{spec['name']}``", spec["about"], kind, f"{limit_text(spec)} {spec['unit']}",
-                     entry["Least"] or "-", entry["Greatest"] or "-", entry["Where"] or "-",
+        # a row with no limit has no worst, whatever the sign-off table puts in that column
+        where = entry["Where"] if "min" in spec or "max" in spec else ""
+        limit = f"{limit_text(spec)} {spec['unit']}" if where else "none"
+        rows.append([f"``{spec['name']}``", spec["about"], kind, limit,
+                     entry["Least"] or "-", entry["Greatest"] or "-", where or "-",
                      netlist(spec), status])
     header = ["Row", "Parameter", "Kind", "Limit", "Least", "Greatest", "Worst at", "Netlist", "Status"]
     return list_table(f"Electrical characteristics, {run}", header, rows, (12, 30, 7, 9, 7, 7, 12, 8, 8))

@@ -70,11 +70,13 @@ The pins are listed below. The trim code and the enable are static 1.8 V CMOS in
 Every row of the specification is listed below with its limit and its worst figure over the
 corners (tt 1.8 V 27 C; ss 1.7 V 0 C with resistors and capacitors high; ff 1.9 V 70 C with them low)
 and, where the row asks, 20 fixed-seed mismatch samples. Every figure comes from `signoff run` in the
-CI run of 2026-12-23 on commit c46a773 (`.ci/run` in a fresh clone with an empty HOME). In that run
-the Gilbert core is its extracted layout (Magic, capacitance only, fingers merged) and the other four
-blocks are schematics, so the Netlist column reads "extracted core". No figure comes from the model
-yet. The sign-off command labels each row "on the schematic" because four blocks are not drawn, and
-its notes list the blocks simulated from their schematic.
+CI run of 2026-12-23 on commit 554ccca (`.ci/run` in a fresh clone with an empty HOME). The Netlist
+column marks how each figure was made. "Extracted core" is the whole macro on transistors with the
+Gilbert core from its extracted layout (Magic, capacitance only, fingers merged) and the other four
+blocks as schematics. "Model" is the Verilog-A model, whose parameters the model bench takes from
+block runs at the same corner. The sign-off command labels each row "on the schematic" because four
+blocks are not drawn, and its notes list the blocks simulated from their schematic. The datasheet
+gives the least and greatest figure of every row.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -86,24 +88,29 @@ its notes list the blocks simulated from their schematic.
 | active_current | at most 20 mA | 16.2 mA | tt, 836 MHz | extracted core | met |
 | output_return_loss_p | at most -10 dB | -19.5 dB | ff | extracted core | met |
 | output_return_loss_n | at most -10 dB | -19.5 dB | ff | extracted core | met |
-| output_p1db | at least -12 dBm | not measured | | model | open: the model is not built yet |
+| output_p1db | at least -12 dBm | -9.69 dBm | ss (tt -7.85, ff -5.89 dBm) | model | met |
 | function_typical | at least 3 dB | 8.99 dB | tt, 836 MHz | extracted core | met |
 | conversion_gain_low_supply_hot | at least 3 dB | 8.14 dB | ff at 1.7 V, 70 C (ss there: 8.22 dB) | extracted core | met |
 | power_up_function | at least 3 dB | 8.31 dB | ff | extracted core | met |
 | bias_startup | at least 5 uA | 16.4 uA | ss, 1 us ramp | extracted core | met |
 | bias_loop_gain | at most -3 dB | -7.97 dB | ff | extracted core | met |
 | if_cm_loop_phase_margin | at least 45 deg | 58.6 deg | ss, worst of floating and 100 pF to 1 nF a pin | extracted core | met |
-| model_gain_error | at most 1 dB | not measured | | model | open: the model is not built yet |
+| model_gain_error | at most 1 dB | 0.073 dB | ff (tt 0.012, ss 0.052 dB) | model against extracted core | met |
 | if_offset_sigma | at most 2 mV | 0.266 mV | tt, sigma of 20 samples | extracted core | met |
 | dac_span | 14.4 to 17.6 mV | 16.88 mV | tt | extracted core | met |
 | carrier_leakage_stretch (printed) | at most -40 dBc | -40.0 dBc | ff, sample 6 | extracted core | met, gates nothing |
 | if_feedthrough (printed) | at most -30 dBc | -20.7 dBc | ss, sample 11 | extracted core | missed, gates nothing |
 
-The run ended in SIGNOFF OPEN, with the two rows of the model open. The configuration of the drawn
-core, `signoff/gilbert_core.toml`, ended in SIGNOFF PASS in the same run: zero DRC errors in Magic
-and KLayout, an LVS match in netgen, the core's tail current within its limits at the three corners,
-and the planted layout fault (a quad source strap moved onto its drain fingers) caught by LVS. The
-planted DAC fault (an MSB cell of 16 units in place of 32) was caught by the `dac_span` row.
+Both configurations ended in SIGNOFF PASS in that run. `signoff/upconverter.toml` met every binding
+row at every corner, and its two planted faults were caught: an offset DAC MSB cell of 16 units in
+place of 32 by `dac_span`, and a follower sink of 100 units in place of 200 by `output_p1db`
+(-15.97 dBm at ss). `signoff/gilbert_core.toml` gave zero DRC errors in Magic and KLayout, an LVS
+match in netgen, the core's tail current within its limits at the three corners, and caught the
+planted layout fault (a quad source strap moved onto its drain fingers) by LVS.
+
+The model's output 1 dB point errs low. In the same run the transistors compressed by 0.35 to
+0.57 dB at the model's input 1 dB point, so the model's figure is pessimistic by about 1 dB of
+input level.
 
 The trim bench also prints the parts of each trimmed residual. Their worst values in the same run are
 listed below.
@@ -114,12 +121,13 @@ listed below.
 | ss | -44.0 dBc | -41.1 dBc | 0.76 to 0.84 | up to 4.45 dB |
 | ff | -40.7 dBc | -48.5 dBc | 1.18 to 1.25 | up to 3.35 dB |
 
-The drawn core measures 15,110 um2 (the LVS figure `gilbert_core.area_um2`). Its extracted
-capacitance of dacp and dacn, and of lop and lon, agrees net by net within 0.5 fF
-(`make record-core-caps`). The figures at the crossings of the operating ranges are in
-`doc/crossings.rst`. What is still open stands in `signoff/pending`: the model and its two rows, the
-datasheet, the model-moving circuit fault, the output-stage headroom at compression, the p-well
-junction estimates, the LO lines of the layout, which do not cross, and the drift of the DAC step.
+The drawn core measures 15,110 um2 (the LVS figure `gilbert_core.area_um2`), and the whole macro is
+estimated at about 54,200 um2 (`make area`). The core's extracted capacitance of dacp and dacn, and
+of lop and lon, agrees net by net within 0.5 fF (`make record-core-caps`). The figures at the
+crossings of the operating ranges are in `doc/crossings.rst`. What is still open stands in
+`signoff/pending`: the p-well junction estimates, the LO lines of the layout, which do not cross,
+the drift of the DAC step, and the repeated codes of the tester's search. None of them is a row of
+the specification.
 
 ## 4. Tools and commands
 
@@ -161,22 +169,25 @@ Recorded runs outside the test are make targets, listed below.
 ## 5. CPU time
 
 Each ngspice run is one thread. The table below gives, for each bench, the number of runs and the
-sum of their run times in the CI run of 2026-12-23 on commit c46a773 on 8 cores, read from the run
-folders by `uplink/cputime.py` and printed in its CI log by `make test`. The whole of `.ci/run`
-took about 18 minutes of wall time, under the 30 minutes planned.
+sum of their run times in the CI run of 2026-12-23 on commit 554ccca on 8 cores, read from the run
+folders by `uplink/cputime.py` and printed in its CI log by `make test`. A model run is one corner
+of the model bench, which makes 19 ngspice runs. The whole of `.ci/run` took 29 minutes and 43
+seconds of wall time, within the 30 minutes aimed at. Of that, the fault check took 7 minutes,
+because it reruns the model bench at the three corners with the follower sink halved.
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| trim | 60 | 6068 |
-| gain | 11 | 648 |
-| wake | 3 | 578 |
-| offset | 21 | 404 |
-| standby | 1 | 71 |
-| cmloop | 3 | 9 |
-| startup | 6 | 9 |
+| trim | 60 | 6048 |
+| model | 3 | 1238 |
+| gain | 11 | 643 |
+| wake | 3 | 569 |
+| offset | 21 | 377 |
+| standby | 1 | 68 |
+| cmloop | 3 | 10 |
+| startup | 6 | 8 |
 | match | 3 | 3 |
 | loop | 3 | 1 |
-| total | | 7790 |
+| total | | 8964 |
 
 ## 6. Documents
 
