@@ -14,8 +14,8 @@ wearable ECG patch, built on the open SKY130 PDK. It mixes a differential IF ont
 LO of -10 dBm and delivers the upper sideband to a floating 100 ohm differential load from two
 back-terminated outputs. It runs from one supply of 1.7 to 1.9 V over 0 to 70 C. The LO carrier
 that leaks to the output is cancelled by a signed 6-bit offset DAC, whose code is found once on
-the tester at 1.8 V and 27 C and then held, so that the leakage stays at -30 dBc or better over
-the operating ranges.
+the tester at 1.8 V and 27 C and then held. After trim the leakage meets -30 dBc on every die run at
+the three corners (section 4).
 
 The macro holds five blocks, each a hand-written SPICE subcircuit on the kit's devices. A two-stage
 active balun splits the LO and drives the quad gates through 2 pF. The Gilbert core carries the IF
@@ -23,8 +23,9 @@ terminations, an NMOS IF pair with PMOS bleeds, the switching quad biased from v
 loads. Each output side is a common-source stage and a source follower with a 27 ohm
 back-termination. A constant-gm beta multiplier gives every block its current and makes the IF
 common mode, the LO gate bias and the quad gate bias. The offset DAC sinks a differential current
-from the IF pair's drains. The Gilbert core is drawn, and every transistor figure below comes from
-its extracted layout with the other four blocks as schematics.
+from the IF pair's drains. The Gilbert core is drawn, and every figure of the whole macro below
+comes from its extracted layout with the other four blocks as schematics. The bias loop's
+stability is run on the bias block's schematic alone.
 
 .. code-block:: text
 
@@ -68,7 +69,7 @@ The pins are listed below. The trim code and the enable are static 1.8 V CMOS in
    * - ifp, ifn
      - input
      - IF, 100 ohm differential on chip with the common mode set on chip. The source must float,
-       or be AC-coupled by at most 1 nF a pin.
+       or be AC-coupled by 100 pF to 1 nF a pin, the range over which the common-mode loop was run.
    * - outp, outn
      - output
      - RF, 50 ohm a side, for a floating 100 ohm differential load
@@ -94,7 +95,7 @@ the sources and load listed here.
      - 27 C at tt, 0 C at ss, 70 C at ff
    * - Process
      - SKY130 corners
-     - tt; ss with resistors and capacitors high; ff with them low
+     - tt, ss with resistors and capacitors high, and ff with them low
    * - RF output
      - 824 to 849 MHz, upper sideband
      - 824, 836 and 849 MHz
@@ -119,9 +120,10 @@ greatest of its figures over the corners, RF frequencies and mismatch samples th
 covers. The Netlist column marks each figure as it was made. "Extracted core" means the whole
 macro on transistors with the Gilbert core taken from its extracted layout (Magic, capacitance
 only, with the parallel fingers of each device merged) and the other four blocks as schematics,
-which carry junction areas and estimated wire and well capacitance. "Model" means the Verilog-A
-model of section 6, whose parameters come from block runs at the same corner in the same run.
-No figure in this datasheet comes from a schematic of the Gilbert core.
+which carry junction areas and estimated wire and well capacitance. "Schematic" means the bias
+block alone from its schematic. "Model" means the Verilog-A model of section 6, whose parameters
+come from block runs at the same corner in the same run. No figure in this datasheet comes from a
+schematic of the Gilbert core.
 
 .. begin generated characteristics
 
@@ -146,7 +148,7 @@ No figure in this datasheet comes from a schematic of the Gilbert core.
      - at least 3 dB
      - 8.401
      - 9.044
-     - ff_1v90_70C f_rf=849000000.0
+     - ff_1v90_70C, 849 MHz
      - extracted core
      - met
    * - ``carrier_leakage``
@@ -155,7 +157,7 @@ No figure in this datasheet comes from a schematic of the Gilbert core.
      - at most -30 dBc
      - -62.899
      - -40.007
-     - ff_1v90_70C sample 6
+     - ff_1v90_70C, sample 6
      - extracted core
      - met
    * - ``wake_time``
@@ -182,7 +184,7 @@ No figure in this datasheet comes from a schematic of the Gilbert core.
      - at most 20 mA
      - 16.211
      - 16.211
-     - tt_1v80_27C f_rf=836000000.0
+     - tt_1v80_27C, 836 MHz
      - extracted core
      - met
    * - ``output_return_loss_p``
@@ -218,7 +220,7 @@ No figure in this datasheet comes from a schematic of the Gilbert core.
      - at least 3 dB
      - 8.993
      - 8.993
-     - tt_1v80_27C f_rf=836000000.0
+     - tt_1v80_27C, 836 MHz
      - extracted core
      - met
    * - ``conversion_gain_low_supply_hot``
@@ -227,7 +229,7 @@ No figure in this datasheet comes from a schematic of the Gilbert core.
      - at least 3 dB
      - 8.14
      - 8.221
-     - ff_1v90_70C f_rf=836000000.0 temp=70 vdd=1.7
+     - ff_1v90_70C, 836 MHz, 1.7 V, 70 C
      - extracted core
      - met
    * - ``power_up_function``
@@ -245,7 +247,7 @@ No figure in this datasheet comes from a schematic of the Gilbert core.
      - at least 5 uA
      - 16.447
      - 26.785
-     - ss_1v70_0C ramp_s=1e-06
+     - ss_1v70_0C, 1 us ramp
      - extracted core
      - met
    * - ``bias_loop_gain``
@@ -255,7 +257,7 @@ No figure in this datasheet comes from a schematic of the Gilbert core.
      - -8.0978
      - -7.972
      - ff_1v90_70C
-     - extracted core
+     - schematic
      - met
    * - ``if_cm_loop_phase_margin``
      - Phase margin of the IF common-mode regulator loop, worst of a floating IF source and one AC-coupled by 1 nF a pin
@@ -295,20 +297,20 @@ No figure in this datasheet comes from a schematic of the Gilbert core.
      - met
    * - ``carrier_leakage_untrimmed``
      - LO leakage over the upper sideband at 836 MHz with code 0, printed beside the trimmed value
-     - stretch
+     - printed
      - none
      - -52.794
      - -31.139
      - -
      - extracted core
-     - measured (stretch)
+     - printed
    * - ``carrier_leakage_stretch``
      - LO leakage after trim, stretch goal
      - stretch
      - at most -40 dBc
      - -62.899
      - -40.007
-     - ff_1v90_70C sample 6
+     - ff_1v90_70C, sample 6
      - extracted core
      - met (stretch)
    * - ``if_feedthrough``
@@ -317,11 +319,18 @@ No figure in this datasheet comes from a schematic of the Gilbert core.
      - at most -30 dBc
      - -50.192
      - -20.723
-     - ss_1v70_0C sample 11
+     - ss_1v70_0C, sample 11
      - extracted core
      - missed (stretch)
 
 .. end generated characteristics
+
+A few conditions of these rows are worth stating. The common-mode loop's margin is the worst over a
+floating IF source and couplings of 1 nF, 470 pF, 220 pF and 100 pF a pin. The worst case was
+470 pF at tt and ss and 220 pF at ff, where 1 nF alone gave 63 to 68 degrees. The active current
+is held at tt only, and read 21.3 mA at ff, 1.9 V and 70 C in the same gain bench. The DAC span is
+held at tt only, where the code is found. The specification has no noise row, and no noise
+analysis of the macro was run.
 
 5. Typical characteristics
 ==========================
@@ -356,8 +365,10 @@ run named in each plot's footer.
 ``build/model/upconverter.osdi`` (``make model``). Its ports are the macro's pins. The enable and
 the code bits are read against half the supply through a tanh step 50 mV wide. The supply draws
 ``supply_current_active`` when enabled and ``supply_current_standby`` when not. The LO pin is
-``lo_input_resistance`` in parallel with ``lo_input_capacitance`` to vss, and each IF pin is
-``if_input_resistance`` in parallel with ``if_input_capacitance`` to ``if_common_mode``.
+``lo_input_resistance`` in parallel with ``lo_input_capacitance`` to vss. Each IF pin is
+``if_input_resistance`` to ``if_common_mode`` in parallel with ``if_input_capacitance`` to vss.
+With en low the IF common mode, the core voltage and the output common mode fall to zero, so each
+output is ``output_resistance`` to vss.
 
 The core voltage at the output stage's input is
 
@@ -395,8 +406,9 @@ extracted, and derives every parameter from them. It is never fitted to the whol
    * - Macro with the stage inputs cut from the core and the core loaded by that impedance, IF at
        -20, -14 and -10 dBm
      - ``core_conversion_gain``, ``if_linear_range``, ``if_limiter_smoothness``, the LO and IF
-       terminations, ``if_common_mode``, ``lo_switching_voltage`` (from the ratio of the tone at
-       3 fLO + fIF to the upper sideband), ``supply_current_active``
+       terminations, ``if_common_mode``, ``lo_nominal_amplitude`` (the LO at the pin),
+       ``lo_switching_voltage`` (from the ratio of the tone at 3 fLO + fIF to the upper sideband),
+       ``switching_fundamental`` (computed from the two), ``supply_current_active``
    * - The same, LO only, at codes -16 and +16
      - ``offset_voltage``, ``dac_step_voltage``, ``leakage_quadrature``
    * - Output stages driven by the core's outputs from the -20 dBm run, rebuilt from their tones
@@ -407,7 +419,8 @@ extracted, and derives every parameter from them. It is never fitted to the whol
 
 Each limiter is fitted by solving its limit at every compressed level for each smoothness of a
 fixed set, keeping the narrowest limit, and taking the smoothness whose narrowest limit follows
-every level best. The narrowest limit makes the model's compression point err low. The bench then
+every level best. The narrowest limit makes the model's compression point err low.
+``lo_frequency`` is the bench's LO frequency, 826 MHz, and is not extracted. The bench then
 sweeps the model's IF power from -35 to 0 dBm at 836 MHz into 100 ohm differential for
 ``op1db_dbm``, and runs the whole macro on transistors at -20 dBm for ``gain_error_db`` and at the
 model's input 1 dB point as a check of the compression. The tables below give the bench's figures and
@@ -452,97 +465,120 @@ the parameters at each corner.
 
 .. list-table:: Model parameters from the block runs, CI run on commit 554ccca
    :header-rows: 1
-   :widths: 30 12 12 12
+   :widths: 30 8 12 12 12
 
    * - Parameter
+     - Unit
      - tt_1v80_27C
      - ss_1v70_0C
      - ff_1v90_70C
    * - ``supply_current_active``
+     - A
      - 0.016126
      - 0.012985
      - 0.021203
    * - ``supply_current_standby``
+     - A
      - 4.2662e-10
      - 2.953e-10
      - 2.777e-09
    * - ``lo_input_resistance``
+     - ohm
      - 49.737
      - 55.798
      - 43.585
    * - ``lo_input_capacitance``
+     - F
      - 1.1446e-13
      - 1.1232e-13
      - 1.1656e-13
    * - ``lo_switching_voltage``
+     - V
      - 0.056069
      - 0.064638
      - 0.049855
    * - ``lo_frequency``
+     - Hz
      - 8.26e+08
      - 8.26e+08
      - 8.26e+08
    * - ``lo_nominal_amplitude``
+     - V
      - 0.099675
      - 0.10541
      - 0.09309
    * - ``if_input_resistance``
+     - ohm
      - 49.908
      - 56.001
      - 43.677
    * - ``if_input_capacitance``
+     - F
      - 2.756e-12
      - 2.7512e-12
      - 2.7619e-12
    * - ``if_common_mode``
+     - V
      - 1.0207
      - 1.0038
      - 1.0571
    * - ``core_conversion_gain``
+     - V/V
      - 4.7224
      - 4.6148
      - 4.6463
    * - ``switching_fundamental``
+     - 1
      - 1.0785
      - 1.0457
      - 1.0957
    * - ``if_linear_range``
+     - V
      - 0.10932
      - 0.10078
      - 0.18743
    * - ``if_limiter_smoothness``
+     - 1
      - 3
      - 3
      - 1.5
    * - ``offset_voltage``
+     - V
      - -6.4524e-06
      - -5.7626e-06
      - -3.6596e-06
    * - ``dac_step_voltage``
+     - V
      - 0.00027072
      - 0.00022742
      - 0.00032701
    * - ``leakage_quadrature``
+     - V
      - -0.0004273
      - -0.00040432
      - -0.00043232
    * - ``stage_gain``
+     - V/V
      - 1.222
      - 1.2975
      - 1.1407
    * - ``stage_output_limit``
+     - V
      - 0.6365
      - 0.5179
      - 0.82785
    * - ``stage_limiter_smoothness``
+     - 1
      - 1.5
      - 1.5
      - 1.5
    * - ``output_resistance``
+     - ohm
      - 48.879
      - 55.855
      - 41.394
    * - ``output_common_mode``
+     - V
      - 0.68212
      - 0.57769
      - 0.76833
@@ -552,9 +588,9 @@ the parameters at each corner.
 6.3 Records with the model
 --------------------------
 
-Two records that are too long for CI use the model. Both were run by ``uplink/modelrecords.py`` on
-the model cards of the CI run on commit 554ccca, one ngspice run at a time, and every figure in
-them comes from the model.
+Two records that are too long for CI use the model. Both were run by ``uplink/modelrecords.py`` at
+commit 0c7f677 on the model cards of the CI run on commit 554ccca, one ngspice run at a time, and
+every figure in them comes from the model.
 
 ``make record-model-band`` sweeps the IF power from -35 to 0 dBm at 824, 836 and 849 MHz at each
 corner, with the LO 10 MHz below, and reads the output tones at -20 dBm. It took 207 s of ngspice
@@ -602,10 +638,12 @@ time in 324 runs. Its results are listed below, the tones in dBc of the upper si
      - met at every frequency
 
 The model has no frequency response in its core or output stage, so these figures are flat over
-the band by construction. On the transistors the gain falls by 0.10 dB from 824 to 849 MHz at tt
-(section 4). The model has no path from the IF to the output at the IF, so the IF feedthrough comes
-from the trim bench alone. The products at 3 fLO are those of the model's switching function, set
-by the third harmonic at the core's output, and are not shaped by the output stage.
+the band by construction. On the transistors the gain falls by 0.11 dB from 824 to 849 MHz at tt
+(9.04 to 8.94 dB, the values behind the ``conversion_gain`` row). The model has no path from the IF
+to the output at the IF, so the IF feedthrough comes from the trim bench alone. The products at
+3 fLO come from the model's switching function, whose softness is set by the third harmonic at the
+core's output and so also stands for the roll-off of the core's load. The model's stage limiter
+mixes the sidebands into them as well, but no output-stage bandwidth shapes them.
 
 ``make record-model-trim`` trims 200 dies at seed 1. Each die's input-referred offset is the tt
 card's offset plus a normal draw with the sigma of the ``if_offset_sigma`` row of the same run
@@ -635,7 +673,7 @@ below.
      - -29.1 dBc
      - -3 to +3
    * - ss_1v70_0C
-     - -40.0 dBc
+     - -39.95 dBc
      - -50.0 dBc
      - -54.1 dBc
      - 0
@@ -653,18 +691,24 @@ below.
 
 The model gives every die the nominal die's quadrature part, so this record shows the search, the
 DAC's quantization and the drift of its step between corners, but not the spread of the quadrature
-part with mismatch, which only the transistor trim bench of section 7 shows.
+part with mismatch, which only the transistor trim bench of section 7 shows. At ff, 12 of the 200
+dies lie above the -40 dBc stretch goal, which the 20 transistor dies meet with -40.007 dBc at
+worst.
 
 6.4 Limits of the model
 -----------------------
 
-The model's output 1 dB point errs low. In the same run the transistors compressed by 0.35 to
-0.57 dB at the model's input 1 dB point (table of section 6.2), so the model is pessimistic by
-about 1 dB of input level. The model takes the core's conversion into the output stage's input as
+The model compresses earlier than the transistors, so its output 1 dB point errs low. From -20 dBm
+of IF power to the model's input 1 dB point, the transistors' gain fell by 0.35 to 0.57 dB (table
+of section 6.2) and the model's by 0.42 to 0.88 dB. The transistors' own 1 dB point was not run.
+At ff only the -10 dBm core run was compressed by more than 0.2 dB, so the core's smoothness there
+is not set by the runs. The model takes the core's conversion into the output stage's input as
 a voltage gain into the impedance with which the bench loads the core, not as a transconductance
 with the core's own output impedance. It carries no noise, no frequency response in its signal
-path, no IF feedthrough, and no mismatch, and it holds the LO level dependence only through its
-switching function.
+path, no IF feedthrough, and no mismatch. Its dependence on the LO level, through the switching
+function and the quadrature term, was not compared with transistors. ``supply_current_standby``
+comes from a 200 ns run with en low from the start and no LO, so it reads 2.8 nA at ff where the
+standby row, after a falling edge of en with the LO applied, reads 18.8 nA.
 
 7. Trim procedure
 =================
@@ -680,7 +724,10 @@ code0 and held over supply and temperature.
 
 The trim bench (``uplink/trim.py``) runs this search on each die at tt, then applies the held code
 at the corner under test. It prints the trimmed leakage, the leakage at code 0, and the parts of
-the trimmed residual in phase with the corner's own DAC axis and in quadrature with it. The table
+the trimmed residual in phase with the corner's own DAC axis and in quadrature with it. The leakage
+in dBc is taken over the die's own upper sideband from one run with the gain bench's stimulus at
+the held code, because benches share no results. At ff that sideband's gain reads 8.01 to 8.84 dB
+over the dies against 8.45 dB for the gain bench's die without mismatch. The table
 below gives the worst of each part, the DAC step at the corner over the tester's for the same die,
 and the loss from holding the tester's code against the code that the corner would choose.
 
@@ -738,15 +785,17 @@ not cross, which section 12 lists as open.
 
    The drawn Gilbert core.
 
-The core measures 101.6 by 148.7 um, 15,110 um2. It has no DRC error in Magic or in the kit's
-KLayout deck, and it matches its schematic in netgen. Its extracted capacitance of dacp against
-dacn, and of lop against lon, agrees net by net within 0.5 fF (``make record-core-caps``).
+The core measures 101.6 by 148.7 um, 15,110 um2. In the CI run it had no DRC error in Magic or in
+the kit's KLayout deck and matched its schematic in netgen. The sign-off DRC ran no antenna rules,
+and no density rules on this cell. Its extracted capacitance of dacp against dacn, and of lop
+against lon, agrees net by net within 0.5 fF (``make record-core-caps`` on commit aafb8e3, which
+draws the core as the CI run did).
 
-The whole macro is estimated at about 54,200 um2 (``make area``). The estimate packs every
-transistor and resistor of the four undrawn blocks as densely as the drawn core packs its own,
-4.26 times their drawn device area, and adds the MIM capacitors at 1.2 times their plate area,
-because they can sit over other devices and need only their spacing. The MIM capacitors of the
-bias block and the balun, 14,100 um2 of plate, dominate the estimate.
+The whole macro is estimated at about 54,200 um2 (``make area`` on commit aafb8e3). The estimate
+packs every transistor and resistor of the four undrawn blocks as densely as the drawn core packs
+its own, 4.26 times their device area, and adds the MIM capacitors at 1.2 times their plate area
+for their spacing. The packed devices of the four blocks make 39% of the estimate, the MIM
+capacitors of the bias block and the balun (14,100 um2 of plate) 31%, and the drawn core 28%.
 
 10. Crossings
 =============
@@ -755,11 +804,14 @@ Besides the three sign-off corners, each block's shortest bench was run once at 
 the operating ranges: ss and ff at 1.7 V and 70 C, ff at 1.9 V and 0 C with resistors and
 capacitors high, and ss at 1.7 V and 0 C with them low (``make crossings``, configuration
 ``crossings/crossings.toml``, on commit c46a773, extracted core). Every crossing met the limits of
-the rows that its benches carry. The conversion gain at 836 MHz read 8.14 to 9.97 dB, the IF pair
+the rows that its benches carry, with one exception that the specification allows. The DAC span
+read 17.9 mV at ss, 1.7 V and 70 C and 19.3 mV at ff, 1.7 V and 70 C, above 17.6 mV, but that row
+is held at tt only, where the code is found. The conversion gain at 836 MHz read 8.14 to 9.97 dB, the IF pair
 kept 0.267 to 0.313 V across it at the LO crossing, and the common-mode loop kept 58.5 to 59.5
 degrees of margin. The supply current at ff, 1.7 V and 70 C read 20.4 mA, above the 20 mA that
-the specification states at tt, 1.8 V and 27 C only. The figures and the two failures that the
-first crossing run found and that were mended are in ``doc/crossings.rst``.
+the specification states at tt, 1.8 V and 27 C only. The figures, and the two failures that the
+first crossing run found and that were mended, are in the crossings record (Up-converter
+crossings, sections 2 and 3).
 
 11. Verification
 ================
@@ -800,20 +852,24 @@ a copy of the project and reruns the check that must catch it.
 
 .. end generated faults
 
-Except for the crossings of section 10, the figures of this datasheet come from one run of
-``.ci/run`` in a fresh clone of commit 554ccca
+Except for the crossings of section 10, the area and capacitance match of section 9 and the model
+records of section 6.3, which name their own runs, the figures of this datasheet come from one run
+of ``.ci/run`` in a fresh clone of commit 554ccca
 with an empty HOME, on 8 cores. It exited 0 after 29 minutes and 43 seconds of wall time, within
 the 30 minutes aimed at. Of that, the macro's rows took 21 minutes and the fault check, which
 reruns the model bench at the three corners with the follower sink halved, took 7 minutes. The
 model bench took 1,238 s of single-thread run time for its three corners against the 720 s
-planned, because each corner takes 19 ngspice runs, of which three core runs and two whole-macro
-runs of about 60 s each dominate.
+planned. Each corner takes 15 transistor-level runs and 36 short runs of the model. The three core
+runs and two whole-macro runs of 41 to 47 s each, and the six output-stage runs of 16 to 19 s,
+dominate.
 
 12. Open items
 ==============
 
 The items below stand in ``signoff/pending``, which CI prints. None of them is a row of the
-specification. The first three are findings of the design review that are not yet closed.
+specification. The DAC step drift and the p-well junctions are findings of the design review that
+are not yet closed, and the LO line crossing is a part of the planned layout not yet drawn. The last
+item was added after the CI run, from that run's sign-off table.
 
 .. list-table::
    :header-rows: 1

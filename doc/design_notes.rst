@@ -243,8 +243,9 @@ stated, at ss and ff.
    by only 0.15 dB. Both the IF pair and the output stage stay linear longer and then compress more
    sharply than tanh. Fix: a limiter with a smoothness exponent, fitted over three IF levels for the
    core and six drive levels for the stage, the narrowest limit over the compressed levels being
-   kept. At tt the gain error fell to 0.01 dB and the transistors compress by 0.5 dB at the model's
-   input 1 dB point, so the model's point is pessimistic by about 1 dB.
+   kept. At tt the gain error fell to 0.01 dB. From -20 dBm of IF power to the model's input 1 dB
+   point the transistors' gain falls by 0.5 dB and the model's by 0.7 dB, so the model's point
+   still errs low.
 
 6.3 Switching softness taken from a fixed fraction
    The quad's switching voltage was first a fixed fifth of the LO amplitude at the pin, a number

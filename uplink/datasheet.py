@@ -19,6 +19,13 @@ MODEL_FIGURES = ("op1db_dbm", "ip1db_dbm", "model_gain_db", "transistor_gain_db"
                  "transistor_compression_at_model_ip1db_db")
 TRIM_FIGURES = ("inphase_dbc", "quadrature_dbc", "dac_step_drift", "held_code_cost_db")
 FIGURE = re.compile(r"^([a-z_][a-z_0-9]*) = (\S+)$")
+UNITS = {"supply_current_active": "A", "supply_current_standby": "A", "lo_input_resistance": "ohm",
+         "lo_input_capacitance": "F", "lo_switching_voltage": "V", "lo_frequency": "Hz", "lo_nominal_amplitude": "V",
+         "if_input_resistance": "ohm", "if_input_capacitance": "F", "if_common_mode": "V",
+         "core_conversion_gain": "V/V", "switching_fundamental": "1", "if_linear_range": "V",
+         "if_limiter_smoothness": "1", "offset_voltage": "V", "dac_step_voltage": "V", "leakage_quadrature": "V",
+         "stage_gain": "V/V", "stage_output_limit": "V", "stage_limiter_smoothness": "1", "output_resistance": "ohm",
+         "output_common_mode": "V"}
 
 
 class DatasheetError(RuntimeError):
@@ -82,8 +89,28 @@ def limit_text(spec):
     return f"at most {spec['max']:g}"
 
 
-def netlist(spec):
-    return "model" if spec["figure"].startswith("model.") else "extracted core"
+def netlist(spec, spec_folder):
+    """Model, or the netlist that the row's bench simulated: with the extracted core, or a schematic alone."""
+    bench = spec["figure"].split(".")[0]
+    if bench == "model":
+        return "model"
+    netlists = sorted((spec_folder / bench).glob("*/cells.spice"))
+    if not netlists:
+        raise DatasheetError(f"the run has no netlist of the bench {bench}")
+    return "extracted core" if ".subckt gilbert_core" in netlists[0].read_text() else "schematic"
+
+
+CONDITIONS = ((re.compile(r" f_rf=(\d+)000000\.0"), r", \1 MHz"),
+              (re.compile(r" ramp_s=1e-06"), ", 1 us ramp"),
+              (re.compile(r" ramp_s=0\.0001"), ", 100 us ramp"),
+              (re.compile(r" temp=(\d+) vdd=([\d.]+)"), r", \2 V, \1 C"),
+              (re.compile(r" sample (\d+)"), r", sample \1"))
+
+
+def conditions(where):
+    for pattern, replacement in CONDITIONS:
+        where = pattern.sub(replacement, where)
+    return where
 
 
 def list_table(title, header, rows, widths):
@@ -94,20 +121,22 @@ def list_table(title, header, rows, widths):
     return lines + [""]
 
 
-def characteristics(limits, table, run):
+def characteristics(limits, table, spec_folder, run):
     rows = []
     for spec in limits["spec"]:
         entry = table.get(spec["about"])
         if entry is None:
             raise DatasheetError(f"the sign-off table has no row for {spec['name']}")
-        kind = "stretch" if spec.get("stretch") else "binding"
-        status = entry["Status"].replace(" on the schematic", "")
-        # a row with no limit has no worst, whatever the sign-off table puts in that column
-        where = entry["Where"] if "min" in spec or "max" in spec else ""
-        limit = f"{limit_text(spec)} {spec['unit']}" if where else "none"
+        bounded = "min" in spec or "max" in spec
+
+        # a row with no limit is printed only, and has no worst whatever the sign-off table says
+        kind = ("stretch" if bounded else "printed") if spec.get("stretch") else "binding"
+        status = entry["Status"].replace(" on the schematic", "") if bounded else "printed"
+        where = conditions(entry["Where"]) if bounded else "-"
+        limit = f"{limit_text(spec)} {spec['unit']}" if bounded else "none"
         rows.append([f"``{spec['name']}``", spec["about"], kind, limit,
                      entry["Least"] or "-", entry["Greatest"] or "-", where or "-",
-                     netlist(spec), status])
+                     netlist(spec, spec_folder), status])
     header = ["Row", "Parameter", "Kind", "Limit", "Least", "Greatest", "Worst at", "Netlist", "Status"]
     return list_table(f"Electrical characteristics, {run}", header, rows, (12, 30, 7, 9, 7, 7, 12, 8, 8))
 
@@ -125,9 +154,12 @@ def model_tables(spec_folder, run):
     rows = [[name] + [f"{figures[corner][name]:.3f}" for corner in CORNERS] for name in MODEL_FIGURES]
     lines = list_table(f"Model bench figures, {run}", ["Figure"] + list(CORNERS), rows, (30, 12, 12, 12))
     names = list(cards[CORNERS[0]])
-    rows = [[f"``{name}``"] + [f"{cards[corner][name]:.5g}" for corner in CORNERS] for name in names]
-    lines += list_table(f"Model parameters from the block runs, {run}", ["Parameter"] + list(CORNERS), rows,
-                        (30, 12, 12, 12))
+    unknown = [name for name in names if name not in UNITS]
+    if unknown:
+        raise DatasheetError(f"no unit is known for {', '.join(unknown)}")
+    rows = [[f"``{name}``", UNITS[name]] + [f"{cards[corner][name]:.5g}" for corner in CORNERS] for name in names]
+    lines += list_table(f"Model parameters from the block runs, {run}", ["Parameter", "Unit"] + list(CORNERS), rows,
+                        (30, 8, 12, 12, 12))
     return lines
 
 
@@ -189,7 +221,7 @@ def main():
         reports = {name: json.loads(need(folder.parent / name / "report.json").read_text()) for name in CONFIGURATIONS}
         blocks = {
             "characteristics": (f"sign-off table of the {run}",
-                                characteristics(limits, signoff_table(folder / "spec" / "table.md"), run)),
+                                characteristics(limits, signoff_table(folder / "spec" / "table.md"), folder / "spec", run)),
             "model": (f"model bench folders of the {run}", model_tables(folder / "spec", run)),
             "trim": (f"trim bench folders of the {run}", trim_table(folder / "spec", limits, run)),
             "faults": (f"sign-off reports of the {run}", faults_table(reports, run)),

@@ -7,8 +7,9 @@ headline figure is carrier leakage of -30 dBc or better after a production trim 
 offset DAC.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices, sized from gm/ID tables that
-the project generates in ngspice. The Gilbert core is drawn, and every bench of the macro simulates
-its extracted netlist with the other four blocks as schematics. A Verilog-A model, whose parameters
+the project generates in ngspice. The Gilbert core is drawn, and every bench of the whole macro
+simulates its extracted netlist with the other four blocks as schematics. The bias loop's stability
+bench runs the bias block's schematic alone. A Verilog-A model, whose parameters
 come from block runs at each corner, carries the output compression and the long records. The
 datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
@@ -62,18 +63,18 @@ The pins are listed below. The trim code and the enable are static 1.8 V CMOS in
 | en | input | high enables the macro, low cuts every current path |
 | code5 .. code0 | input | trim code, two's complement, -32 to +31 |
 | lo | input | LO, -10 dBm, 50 ohm to vss on chip, DC-coupled |
-| ifp, ifn | input | IF, 100 ohm differential on chip, common mode set on chip. The source must float, or be AC-coupled by at most 1 nF a pin |
+| ifp, ifn | input | IF, 100 ohm differential on chip, common mode set on chip. The source must float, or be AC-coupled by 100 pF to 1 nF a pin, the range over which the common-mode loop was run |
 | outp, outn | output | RF, 50 ohm a side, for a floating 100 ohm differential load |
 
 ## 3. Results
 
 Every row of the specification is listed below with its limit and its worst figure over the
-corners (tt 1.8 V 27 C; ss 1.7 V 0 C with resistors and capacitors high; ff 1.9 V 70 C with them low)
+corners (tt at 1.8 V and 27 C, ss at 1.7 V and 0 C with resistors and capacitors high, and ff at 1.9 V and 70 C with them low)
 and, where the row asks, 20 fixed-seed mismatch samples. Every figure comes from `signoff run` in the
 CI run of 2026-12-23 on commit 554ccca (`.ci/run` in a fresh clone with an empty HOME). The Netlist
 column marks how each figure was made. "Extracted core" is the whole macro on transistors with the
 Gilbert core from its extracted layout (Magic, capacitance only, fingers merged) and the other four
-blocks as schematics. "Model" is the Verilog-A model, whose parameters the model bench takes from
+blocks as schematics. "Schematic" is the bias block alone from its schematic. "Model" is the Verilog-A model, whose parameters the model bench takes from
 block runs at the same corner. The sign-off command labels each row "on the schematic" because four
 blocks are not drawn, and its notes list the blocks simulated from their schematic. The datasheet
 gives the least and greatest figure of every row.
@@ -93,7 +94,7 @@ gives the least and greatest figure of every row.
 | conversion_gain_low_supply_hot | at least 3 dB | 8.14 dB | ff at 1.7 V, 70 C (ss there: 8.22 dB) | extracted core | met |
 | power_up_function | at least 3 dB | 8.31 dB | ff | extracted core | met |
 | bias_startup | at least 5 uA | 16.4 uA | ss, 1 us ramp | extracted core | met |
-| bias_loop_gain | at most -3 dB | -7.97 dB | ff | extracted core | met |
+| bias_loop_gain | at most -3 dB | -7.97 dB | ff | schematic | met |
 | if_cm_loop_phase_margin | at least 45 deg | 58.6 deg | ss, worst of floating and 100 pF to 1 nF a pin | extracted core | met |
 | model_gain_error | at most 1 dB | 0.073 dB | ff (tt 0.012, ss 0.052 dB) | model against extracted core | met |
 | if_offset_sigma | at most 2 mV | 0.266 mV | tt, sigma of 20 samples | extracted core | met |
@@ -108,9 +109,9 @@ place of 32 by `dac_span`, and a follower sink of 100 units in place of 200 by `
 match in netgen, the core's tail current within its limits at the three corners, and caught the
 planted layout fault (a quad source strap moved onto its drain fingers) by LVS.
 
-The model's output 1 dB point errs low. In the same run the transistors compressed by 0.35 to
-0.57 dB at the model's input 1 dB point, so the model's figure is pessimistic by about 1 dB of
-input level.
+The model compresses earlier than the transistors, so its output 1 dB point errs low. From -20 dBm
+of IF power to the model's input 1 dB point, the transistors' gain fell by 0.35 to 0.57 dB in the
+same run and the model's by 0.42 to 0.88 dB.
 
 The trim bench also prints the parts of each trimmed residual. Their worst values in the same run are
 listed below.
@@ -122,12 +123,13 @@ listed below.
 | ff | -40.7 dBc | -48.5 dBc | 1.18 to 1.25 | up to 3.35 dB |
 
 The drawn core measures 15,110 um2 (the LVS figure `gilbert_core.area_um2`), and the whole macro is
-estimated at about 54,200 um2 (`make area`). The core's extracted capacitance of dacp and dacn, and
-of lop and lon, agrees net by net within 0.5 fF (`make record-core-caps`). The figures at the
-crossings of the operating ranges are in `doc/crossings.rst`. What is still open stands in
-`signoff/pending`: the p-well junction estimates, the LO lines of the layout, which do not cross,
-the drift of the DAC step, and the repeated codes of the tester's search. None of them is a row of
-the specification.
+estimated at about 54,200 um2 (`make area` on commit aafb8e3). The core's extracted capacitance of
+dacp and dacn, and of lop and lon, agrees net by net within 0.5 fF (`make record-core-caps` on
+commit aafb8e3). The figures at the crossings of the operating ranges are in the crossings record
+(Up-converter crossings, section 2). What is still open stands in `signoff/pending`: the p-well
+junction estimates, the LO lines of the layout, which do not cross, the drift of the DAC step, the
+repeated codes of the tester's search, and the sign-off table's worst figure for the printed row
+without a limit. None of them is a row of the specification.
 
 ## 4. Tools and commands
 
@@ -166,12 +168,12 @@ Recorded runs outside the test are make targets, listed below.
 | `make datasheet RUN=ROOT` | Generated tables of the datasheet from the result folders of a finished run |
 | `make plots RUN=ROOT` | Datasheet plots from the result folders of a finished run |
 
-## 5. CPU time
+## 5. Run time
 
 Each ngspice run is one thread. The table below gives, for each bench, the number of runs and the
-sum of their run times in the CI run of 2026-12-23 on commit 554ccca on 8 cores, read from the run
+sum of their run times (the span of each single-thread run's folder, Python included) in the CI run of 2026-12-23 on commit 554ccca on 8 cores, read from the run
 folders by `uplink/cputime.py` and printed in its CI log by `make test`. A model run is one corner
-of the model bench, which makes 19 ngspice runs. The whole of `.ci/run` took 29 minutes and 43
+of the model bench, which makes 15 transistor-level ngspice runs and 36 short runs of the model. The whole of `.ci/run` took 29 minutes and 43
 seconds of wall time, within the 30 minutes aimed at. Of that, the fault check took 7 minutes,
 because it reruns the model bench at the three corners with the follower sink halved.
 
