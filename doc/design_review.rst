@@ -94,8 +94,9 @@ that is run by hand, and its figure is given in the table.
      - serious
      - Follower in an isolated p-well tied to its source. Design target
        -10 dBm against the -12 dBm limit.
-     - ``output_p1db`` row, model bench (not built yet, listed in the pending
-       list).
+     - ``output_p1db`` row, model bench: -9.69 dBm at ss, -7.85 dBm at tt and
+       -5.89 dBm at ff (model, CI run on commit 554ccca). The planted follower
+       sink of 100 units in place of 200 is caught by it at -15.97 dBm (ss).
    * - 8
      - The trim repeats the tt search for each corner and sample, which with
        long windows took 160 to 240 CPU-minutes for the trim alone.
@@ -108,8 +109,11 @@ that is run by hand, and its figure is given in the table.
        common-mode ripple on both core outputs, which costs compression
        margin.
      - moderate
-     - Ripple budgeted at 100 mV, quad source capacitance kept small.
-     - Gain bench prints ``ripple_2lo_mv`` at every corner.
+     - Ripple budgeted at 100 mV, quad source capacitance kept small. The
+       model's output-stage runs are driven by the core's outputs with this
+       ripple kept.
+     - Gain bench prints ``ripple_2lo_mv`` at every corner, and the
+       ``output_p1db`` row.
    * - 10
      - With the LO common mode at 0.97 V the quad sources fall near 0.34 V at
        each LO crossing at ss, under the 0.38 V the IF pair needs.
@@ -332,8 +336,8 @@ below, and the last column says what the project's own runs showed.
        reads 0.49 to 0.57 V and the ripple 85 to 127 mV against 100 mV
        budgeted (gain bench, extracted core, corners and crossings).
      - ``ripple_2lo_mv`` printed by the gain bench, and the ``output_p1db``
-       row, which waits for the model and stands in the pending list with the
-       ripple.
+       row, met at every corner with the ripple in the stage's drive (-9.69 dBm
+       at worst, ss, CI run on commit 554ccca).
    * - 27
      - The vcm_if replica has its body at vss while the IF pair's body is tied
        to its tail, which was estimated to leave the worst die about 0.18 V of
@@ -357,3 +361,42 @@ below, and the last column says what the project's own runs showed.
      - None. The plan's budget is exceeded, and the wake row is measured from
        zero bias with the IF coupled through 1 nF a pin.
      - ``wake_time`` row.
+
+5. Read of the datasheet and the model against the run
+======================================================
+
+The datasheet, the README, the model and its bench were read by a helper with no part in the
+design, against the result folders and log of the CI run on commit 554ccca. Every figure of the
+generated tables matched the run. The findings that changed a figure or a claim are listed below,
+each corrected in the documents. The read did not cover the circuits, the layout's placement, the
+standby behaviour, the unit tests, or the rendering of the documents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 46 50
+
+   * - No.
+     - Finding
+     - Correction
+   * - 30
+     - The bias loop row was marked "extracted core", but its bench runs the bias block's
+       schematic alone.
+     - The datasheet's generator marks each row by its bench's netlist, and the loop row reads
+       "schematic".
+   * - 31
+     - The model bench was said to make 19 ngspice runs a corner. It makes 51, of which 36 are
+       short model runs.
+     - Run counts and times corrected in the datasheet and the README.
+   * - 32
+     - The model was said to be pessimistic by about 1 dB, from the transistors' compression at
+       the model's 1 dB point, which is taken against a different reference.
+     - Both compressions are now given from -20 dBm to the model's input 1 dB point (0.35 to
+       0.57 dB on transistors, 0.42 to 0.88 dB on the model).
+   * - 33
+     - The MIM capacitors were said to dominate the area estimate, which they do not (31%).
+     - Shares of the estimate given, and the estimate's run named.
+   * - 34
+     - The core's DRC was said to be clean without saying that antenna and density rules were
+       not run, and the crossings' DAC span outside its limits was not stated.
+     - Both written down in the datasheet.
+
