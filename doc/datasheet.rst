@@ -861,7 +861,9 @@ reruns the model bench at the three corners with the follower sink halved, took 
 model bench took 1,238 s of single-thread run time for its three corners against the 720 s
 planned. Each corner takes 15 transistor-level runs and 36 short runs of the model. The three core
 runs and two whole-macro runs of 41 to 47 s each, and the six output-stage runs of 16 to 19 s,
-dominate.
+dominate. A second whole run of ``.ci/run`` on commit 1d99690, whose changes are documents and
+scripts outside the test, gave the same figure in every row and took 32 minutes and 9 seconds,
+longer than the 30 minutes aimed at, with 8% more bench run time for the same runs.
 
 12. Open items
 ==============

@@ -175,7 +175,11 @@ sum of their run times (the span of each single-thread run's folder, Python incl
 folders by `uplink/cputime.py` and printed in its CI log by `make test`. A model run is one corner
 of the model bench, which makes 15 transistor-level ngspice runs and 36 short runs of the model. The whole of `.ci/run` took 29 minutes and 43
 seconds of wall time, within the 30 minutes aimed at. Of that, the fault check took 7 minutes,
-because it reruns the model bench at the three corners with the follower sink halved.
+because it reruns the model bench at the three corners with the follower sink halved. A second
+whole run of `.ci/run` in a fresh clone of commit 1d99690, whose changes since 554ccca are documents
+and scripts outside the test, gave the same figures in every row and took 32 minutes and 9 seconds,
+longer than the 30 minutes aimed at. Its bench run times summed to 9,681 s, 8% more than the
+first run's for the same runs.
 
 | Bench | Runs | Seconds |
 |---|---|---|
