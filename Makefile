@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------------
 PYTHON  ?= python3
 RUN     ?= .
-CONFIGS := signoff/gilbert_core.toml signoff/upconverter.toml
+LAYOUTS := $(sort $(basename $(notdir $(filter-out layout/drawing.py,$(wildcard layout/*.py)))))
+CONFIGS := $(filter-out signoff/upconverter.toml %.limits.toml,$(wildcard signoff/*.toml)) signoff/upconverter.toml
 CORNERS := tt ss ff
 BLOCKS  := bias_gm lo_balun gilbert_core offset_dac output_stage
 
@@ -32,19 +33,19 @@ build/headers/ff.spice: uplink/header.py
 	mkdir -p $(@D) && $(PYTHON) -m uplink.header --process ff --vdd 1.9 --temp 70 --res low --cap low $@
 
 # ----------------------------------------------------------------------------
-# Layout of the Gilbert core
+# Layout of the drawn blocks, one script each in layout/
 # ----------------------------------------------------------------------------
-gds: build/gds/gilbert_core.gds
+gds: $(LAYOUTS:%=build/gds/%.gds)
 
-build/gds/gilbert_core.gds: layout/gilbert_core.py layout/devices.tcl
-	$(PYTHON) layout/gilbert_core.py
+build/gds/%.gds: layout/%.py layout/drawing.py layout/devices.tcl
+	$(PYTHON) layout/$*.py
 
 # Magic's extraction with each device's parallel fingers merged, for the macro's benches
-extract: build/extracted/gilbert_core_merged.spice
+extract: $(LAYOUTS:%=build/extracted/%_merged.spice)
 
-build/extracted/gilbert_core_merged.spice: build/gds/gilbert_core.gds circuits/gilbert_core.spice uplink/merge_fingers.py
-	signoff extract signoff/gilbert_core.toml gilbert_core
-	$(PYTHON) -m uplink.merge_fingers build/extracted/gilbert_core.spice $@
+build/extracted/%_merged.spice: build/gds/%.gds circuits/*.spice uplink/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) -m uplink.merge_fingers build/extracted/$*.spice $@
 
 # ----------------------------------------------------------------------------
 # gm/ID tables
