@@ -119,16 +119,6 @@ Xnqen   qbot     en       vss   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 a
 * outputs also rest. The coupling capacitors then carry almost no charge at enable.
 Xpqoff  vb_quad  en       vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum
 Xcq     vb_quad  vss      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF, shunts the LO common mode
-
-* wire estimates, bias lines to the blocks
-Cwire_balun ib_balun vss 20f
-Cwire_core  ib_core  vss 20f
-Cwire_bleed ib_bleed vss 20f
-Cwire_dac   ib_dac   vss 20f
-Cwire_outp  ib_outp  vss 30f
-Cwire_outn  ib_outn  vss 30f
-Cwire_cm    vcm_if   vss 40f
-Cwire_quad  vb_quad  vss 40f
 .ends bias_gm_open
 
 * ============================================================================

@@ -88,8 +88,6 @@ Xmenn    enb   en    vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=
 Xmoff    ib    enb   vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire estimates
-Cwire_lo lo    vss   40f
-Cwire_vb vb_lo vss   20f
 Cwire_ap ap    vss   15f
 Cwire_an an    vss   15f
 

@@ -62,8 +62,4 @@ Xrbt4    src   out   vss  sky130_fd_pr__res_high_po w=5.73 l=0.62
 Xmoffg   dcs   enb   vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmoffb   ib    enb   vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire estimates
-Cwire_in  in  vss 30f
-Cwire_out out vss 40f
-
 .ends output_stage

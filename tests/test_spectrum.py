@@ -100,3 +100,26 @@ def test_rms_of_sine():
     time = uneven_time(100e-9)
     values = 0.5 * np.sin(2 * math.pi * 100e6 * time)
     assert spectrum.rms(time, values, 0, 100e-9) == pytest.approx(0.5 / math.sqrt(2), rel=1e-3)
+
+
+@pytest.mark.parametrize("offset, sign", [(0.03, 1), (-0.03, -1)])
+def test_duty_error_of_an_offset_sine(offset, sign):
+    time = uneven_time(80e-9)
+    values = 0.3 * np.sin(2 * math.pi * F_LO * time) + offset
+    expected = 100 * math.asin(abs(offset) / 0.3) / math.pi
+    error = spectrum.duty_error_pct(time, values, 50e-9, 50e-9 + 16 / F_LO)
+    assert error == pytest.approx(sign * expected, abs=0.05)
+
+
+def test_duty_error_of_a_balanced_sine_is_zero():
+    time = uneven_time(80e-9)
+    values = 0.3 * np.sin(2 * math.pi * F_LO * time)
+    assert spectrum.duty_error_pct(time, values, 50e-9, 50e-9 + 16 / F_LO) == pytest.approx(0, abs=0.05)
+
+
+def test_duty_error_of_a_waveform_that_never_crosses_fails():
+    time = uneven_time(80e-9)
+    with pytest.raises(spectrum.WaveformError):
+        spectrum.duty_error_pct(time, 0.3 * np.sin(2 * math.pi * F_LO * time) + 0.5, 50e-9, 60e-9)
+    with pytest.raises(spectrum.WaveformError):
+        spectrum.duty_error_pct(time, np.sin(2 * math.pi * F_LO * time), 50e-9, 90e-9)

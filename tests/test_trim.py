@@ -154,3 +154,46 @@ def test_axis_reference_stays_in_range():
 def test_flat_dac_at_the_corner_is_refused():
     with pytest.raises(trim.TrimError):
         trim.residual_parts(1e-4 + 0j, 1e-4 + 0j, 0, 16, 1e-4 + 0j)
+
+
+def write_sideband_run(path, duty_offset=0.0, columns=("vout", "core_diff", "lo_diff")):
+    f_lo = trim.F_RF - trim.F_IF
+    stop = trim.IF_SETTLE + trim.IF_WINDOW
+    time = np.linspace(0, stop, 400001)
+    waves = {
+        "vout": 40e-3 * np.cos(2 * math.pi * trim.F_RF * time) + 1e-3 * np.cos(2 * math.pi * trim.F_IF * time),
+        "core_diff": 80e-3 * np.cos(2 * math.pi * trim.F_RF * time) + 4e-3 * np.cos(2 * math.pi * trim.F_IF * time),
+        "lo_diff": 0.5 * np.sin(2 * math.pi * f_lo * time) + duty_offset,
+    }
+    rows = [" ".join(f"{value:.12e}" for value in (t,) + tuple(waves[name][i] for name in columns))
+            for i, t in enumerate(time)]
+    path.write_text("time " + " ".join(columns) + "\n" + "\n".join(rows) + "\n")
+
+
+def test_sideband_run_gives_core_if_and_duty(tmp_path):
+    path = tmp_path / "if.txt"
+    write_sideband_run(path, duty_offset=-0.02)
+    tones = trim.if_tones(path, trim.IF_SETTLE, trim.IF_WINDOW)
+    assert abs(tones["sideband"]) == pytest.approx(40e-3, rel=0.01)
+    assert abs(tones["if"]) == pytest.approx(1e-3, rel=0.02)
+    assert abs(tones["core_if"]) / abs(tones["core_sideband"]) == pytest.approx(0.05, rel=0.02)
+    assert tones["duty_error_pct"] == pytest.approx(-100 * math.asin(0.04) / math.pi, abs=0.05)
+
+
+def test_sideband_run_without_the_core_columns_fails(tmp_path):
+    path = tmp_path / "if.txt"
+    write_sideband_run(path, columns=("vout", "lo_diff"))
+    with pytest.raises(spectrum.WaveformError):
+        trim.if_tones(path, trim.IF_SETTLE, trim.IF_WINDOW)
+
+
+@pytest.mark.parametrize("offset", [12e-3, -12e-3])
+def test_source_offset_splits_over_the_two_halves(offset):
+    text = "\n".join(trim.stimulus.intermediate(0.0, offset))
+    assert text.count(f"sin({offset / 2:.6g} 0 ") == 2
+
+
+def test_source_offset_reaches_every_run_of_the_deck(tmp_path):
+    text, _, _ = trim.deck(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, 5, False,
+                           tmp_path / "w.txt", 12e-3)
+    assert text.count("sin(0.006 0 ") == 2

@@ -69,6 +69,7 @@ def gain():
     print(f"lo_common_mode_mv = {abs(lo_common) * 1e3:.2f}")
     print(f"lo_dc_offset_mv = {lo_dc * 1e3:.3f}")
     print(f"core_if_dbc = {spectrum.db20(abs(core_if) / abs(core_sideband)):.2f}")
+    print(f"lo_duty_error_pct = {spectrum.duty_error_pct(time, columns['lo_p'] - columns['lo_n'], start, stop):.3f}")
 
 
 def wake():

@@ -90,6 +90,24 @@ def rms(time, values, start, stop):
     return math.sqrt(np.trapezoid(square, points) / (stop - start))
 
 
+def duty_error_pct(time, values, start, stop):
+    """Share of the window in which a waveform is positive, less 50 %, in percent.
+
+    The waveform is resampled on a uniform grid, so a sign change between two
+    simulator points is placed by linear interpolation.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15 or stop <= start:
+        raise WaveformError(f"window {start:.4g} to {stop:.4g} s lies outside the waveform")
+    count = int(math.ceil((stop - start) / RESAMPLE_STEP))
+    grid = start + (np.arange(count) + 0.5) * ((stop - start) / count)
+    samples = np.interp(grid, time, values)
+    if np.all(samples > 0) or np.all(samples <= 0):
+        raise WaveformError("the waveform never changes sign in the window")
+    return 100.0 * (np.count_nonzero(samples > 0) / count - 0.5)
+
+
 def db20(ratio):
     if ratio <= 0:
         raise ValueError("a level in dB needs a positive ratio")

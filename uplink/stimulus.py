@@ -32,10 +32,13 @@ def lo(frequency, amplitude=0.2):
             "rlo lo_source lo 50"]
 
 
-def intermediate(amplitude):
-    """Floating 100 ohm differential IF source, at rest when the amplitude is zero."""
-    return [f"vifp ifp_source if_mid sin(0 {amplitude:.6g} {F_IF:.6g})",
-            f"vifn if_mid ifn_source sin(0 {amplitude:.6g} {F_IF:.6g})",
+def intermediate(amplitude, offset=0.0):
+    """Floating 100 ohm differential IF source, at rest when the amplitude is zero.
+
+    offset is a DC voltage across the source, of which half reaches the pins.
+    """
+    return [f"vifp ifp_source if_mid sin({offset / 2:.6g} {amplitude:.6g} {F_IF:.6g})",
+            f"vifn if_mid ifn_source sin({offset / 2:.6g} {amplitude:.6g} {F_IF:.6g})",
             "rifp ifp_source ifp 50",
             "rifn ifn_source ifn 50",
             "rfloat if_mid 0 1g"]

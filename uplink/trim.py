@@ -81,7 +81,7 @@ def code_bits(code):
         raise TrimError(str(error)) from None
 
 
-def deck(header_path, netlist_path, root, code, with_if, output):
+def deck(header_path, netlist_path, root, code, with_if, output, source_offset=0.0):
     f_lo = F_RF - F_IF
     settle = IF_SETTLE if with_if else LO_SETTLE
     window = IF_WINDOW if with_if else LO_CYCLES / f_lo
@@ -91,7 +91,7 @@ def deck(header_path, netlist_path, root, code, with_if, output):
              f".include {header_path}",
              f".include {netlist_path}",
              f".include {root}/circuits/upconverter.spice"]
-    lines += stimulus.supply() + stimulus.lo(f_lo) + stimulus.intermediate(amplitude)
+    lines += stimulus.supply() + stimulus.lo(f_lo) + stimulus.intermediate(amplitude, source_offset)
     lines += ["rload outp outn 100"] + stimulus.code(code)
     lines += [
         f"xmacro {stimulus.PINS} upconverter",
@@ -99,10 +99,17 @@ def deck(header_path, netlist_path, root, code, with_if, output):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save outp outn",
+        "save outp outn" + (" xmacro.core_outp xmacro.core_outn xmacro.lop xmacro.lon" if with_if else ""),
         f"tran 5p {settle + window:.6g} {settle * 0.5:.6g} {MAX_STEP:.6g}",
         "let vout = v(outp) - v(outn)",
-        f"wrdata {output} vout",
+    ]
+    if with_if:
+        lines += ["let core_diff = v(xmacro.core_outp) - v(xmacro.core_outn)",
+                  "let lo_diff = v(xmacro.lop) - v(xmacro.lon)",
+                  f"wrdata {output} vout core_diff lo_diff"]
+    else:
+        lines += [f"wrdata {output} vout"]
+    lines += [
         ".endc",
         ".end",
     ]
@@ -119,11 +126,13 @@ class Bench:
     folder: Path
     label: str
     log: list
+    source_offset: float = 0.0
 
     def run(self, code, with_if):
         name = f"{self.label}_{'if' if with_if else 'lo'}_{code + OFFSET:02d}"
         wave = self.folder / f"{name}.txt"
-        text, settle, window = deck(self.header_path, self.netlist_path, self.root, code, with_if, wave)
+        text, settle, window = deck(self.header_path, self.netlist_path, self.root, code, with_if, wave,
+                                    self.source_offset)
         path = self.folder / f"{name}.sp"
         path.write_text(text)
         if wave.exists():
@@ -153,12 +162,19 @@ def lo_tone(wave, settle, window):
 
 
 def if_tones(wave, settle, window):
+    """Output tones of the run with the IF applied, the IF between the core outputs and the LO duty."""
     columns = spectrum.read_waveform(wave)
-    if "vout" not in columns:
-        raise spectrum.WaveformError(f"{wave}: no column vout")
+    for name in ("vout", "core_diff", "lo_diff"):
+        if name not in columns:
+            raise spectrum.WaveformError(f"{wave}: no column {name}")
     time, vout = columns["time"], columns["vout"]
-    return {name: spectrum.tone(time, vout, frequency, settle, settle + window)
-            for name, frequency in (("sideband", F_RF), ("lo", F_RF - F_IF), ("if", F_IF))}
+    start, stop = settle, settle + window
+    tones = {name: spectrum.tone(time, vout, frequency, start, stop)
+             for name, frequency in (("sideband", F_RF), ("lo", F_RF - F_IF), ("if", F_IF))}
+    tones["core_sideband"] = spectrum.tone(time, columns["core_diff"], F_RF, start, stop)
+    tones["core_if"] = spectrum.tone(time, columns["core_diff"], F_IF, start, stop)
+    tones["duty_error_pct"] = spectrum.duty_error_pct(time, columns["lo_diff"], start, stop)
+    return tones
 
 
 # ----------------------------------------------------------------------------
@@ -218,11 +234,18 @@ def main():
     seed = int(seed_text) if seed_text else None
     root = Path.cwd()
     log = []
+    # DC across the IF source, a stimulus for the held code far from code 0
+    offset_text = os.environ.get("SIGNOFF_IF_SOURCE_OFFSET_MV", "0").strip()
+    try:
+        source_offset = float(offset_text) * 1e-3
+    except ValueError:
+        print(f"trim: if_source_offset_mv {offset_text!r} is not a number", file=sys.stderr)
+        return 1
 
     tester_path = folder / "tester_header.spice"
     tester_path.write_text(tester_header(seed, corner_header.read_text()))
-    tester = Bench(tester_path, netlist, root, folder, "tester", log)
-    corner = Bench(corner_header, netlist, root, folder, "corner", log)
+    tester = Bench(tester_path, netlist, root, folder, "tester", log, source_offset)
+    corner = Bench(corner_header, netlist, root, folder, "corner", log, source_offset)
     try:
         code, trace = search(tester.leakage)
         tester_step = (dict(trace)[16] - dict(trace)[-16]) / 32
@@ -247,6 +270,8 @@ def main():
     print(f"held_code_cost_db = {parts['held_code_cost_db']:.3f}")
     print(f"dac_step_drift = {parts['dac_step_drift']:.4f}")
     print(f"trim_gain_db = {spectrum.conversion_gain_db(sideband, IF_AVAILABLE_DBM):.3f}")
+    print(f"core_if_dbc = {spectrum.db20(abs(tones['core_if']) / abs(tones['core_sideband'])):.3f}")
+    print(f"lo_duty_error_pct = {tones['duty_error_pct']:.3f}")
     return 0
 
 
