@@ -45,7 +45,7 @@ extract: $(LAYOUTS:%=build/extracted/%_merged.spice)
 
 build/extracted/%_merged.spice: build/gds/%.gds circuits/*.spice uplink/merge_fingers.py
 	signoff extract signoff/$*.toml $*
-	$(PYTHON) -m uplink.merge_fingers build/extracted/$*.spice $@
+	$(PYTHON) -m uplink.merge_fingers build/extracted/$*.spice $@ $$(test -f build/gds/$*_wells.txt && echo --wells build/gds/$*_wells.txt)
 
 # ----------------------------------------------------------------------------
 # gm/ID tables

@@ -14,7 +14,7 @@ vsupply vdd 0 {vdd}
 ven     en  0 {vdd}
 
 * bias with the regulator's sense input brought out
-xbias vdd 0 en enb ib_balun ib_core ib_bleed ib_dac ib_outp ib_outn vptat sense vcm_if vb_lo vb_quad bias_gm_open
+xbias vdd 0 en enb ib_balun ib_core ib_bleed ib_dac ib_outp ib_outn vptat pgate pgate sense vcm_if vb_lo vb_quad bias_gm_open
 
 * loop break at the sense input
 * cinject is 1 uF, far above the sense gate. At 1 F its admittance at GHz swamped
@@ -33,7 +33,7 @@ xoutn  vdd 0 en enb ib_outn core_outn outn output_stage
 rload  outp outn 100
 
 * IF source, 50 ohm a pin
-* Floating: c_if large and r_if_mid 1 Gohm. AC-coupled: c_if from 100 pF to 1 nF and
+* Floating: c_if large and r_if_mid 1 Gohm. AC-coupled: c_if from 1 nF to 2.2 nF and
 * if_mid at ground. The pole and zero of the coupled branch move up with smaller
 * capacitors and reach the crossover near a few hundred pF, so every value allowed is
 * swept rather than only the largest.
@@ -44,14 +44,14 @@ rifn ifn_src  if_mid  50
 rmid if_mid   0       {r_if_mid}
 
 * running state
-.nodeset v(xbias.pgate)=0.7 v(xbias.ngate)=0.66 v(xbias.nbias)=0.72 v(vcm_if)=1.0 v(sense)=1.0 v(xbias.agate)=0.9
+.nodeset v(pgate)=0.7 v(xbias.ngate)=0.66 v(xbias.nbias)=0.72 v(vcm_if)=1.0 v(sense)=1.0 v(xbias.agate)=0.9
 
 .control
 set num_threads=1
 save v(vcm_if) v(sense) v(xbias.vref) @m.xbias.xpass.msky130_fd_pr__pfet_01v8[id]
 set worst = 999
 
-foreach picofarads 0 1000 470 220 100
+foreach picofarads 0 1000 1500 2200
   set source = floating
   if $picofarads > 0
     set source = c$picofarads

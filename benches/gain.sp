@@ -14,11 +14,18 @@ vlo lo_source 0 sin(0 0.2 {f_rf - 10e6})
 rlo lo_source lo 50
 
 * IF: floating 100 ohm differential source, -20 dBm available
+* DC-coupled unless if_coupling sets a coupling capacitor a pin. A row that
+* sets it overrides this default, since the last .param line wins.
+.param if_coupling = 0
 vifp   ifp_source if_mid sin(0 44.72m 10e6)
 vifn   if_mid ifn_source sin(0 44.72m 10e6)
-rifp   ifp_source ifp 50
-rifn   ifn_source ifn 50
+rifp   ifp_source ifp_couple 50
+rifn   ifn_source ifn_couple 50
 rfloat if_mid 0 1g
+cifp   ifp_couple ifp {max(if_coupling, 1f)}
+cifn   ifn_couple ifn {max(if_coupling, 1f)}
+rifp_dc ifp_couple ifp {if_coupling > 0 ? 1t : 1m}
+rifn_dc ifn_couple ifn {if_coupling > 0 ? 1t : 1m}
 
 * trim code 0
 vcode5 code5_drive 0 0

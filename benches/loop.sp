@@ -4,36 +4,36 @@
 * The loop is closed for DC through lbreak and opened for AC by cinject, so the
 * operating point is the running one. A bias that sits at zero current would show
 * a tiny loop gain, so the reference is read at the same point and gates the figure.
-* benches/loop.sh runs this deck on the netlist under test, which holds bias_gm_loop.
+* benches/loop.sh runs this deck on the netlist under test, which holds bias_gm_open.
+* The break lies between the block's own gate nets, so gate_out keeps the diode and
+* every output mirror gate and gate_in the copy device alone, as in the block.
 
 vsupply vdd 0 {vdd}
 vm_loop vdd vdd_loop 0
 ven     en 0 {vdd}
 venb    enb 0 0
 
-xloop vdd_loop 0 en enb gate_out gate_in ngate vptat bias_gm_loop
+xbias vdd_loop 0 en enb ib_balun ib_core ib_bleed ib_dac ib_outp ib_outn vptat gate_out gate_in vcm_if vcm_if vb_lo vb_quad bias_gm_open
 
-* gate load of the output mirrors that bias_gm hangs on the joined gate net
-vmirror mirror_drain 0 0.75
+* mirror outputs into the levels of the blocks' own diodes
+vib_balun ib_balun 0 0.6
+vib_core  ib_core  0 0.6
+vib_dac   ib_dac   0 0.6
+vib_outp  ib_outp  0 0.6
+vib_outn  ib_outn  0 0.6
+vib_bleed ib_bleed vdd_loop -0.6
 
-xload1 mirror_drain gate_in vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xload2 mirror_drain gate_in vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xload3 mirror_drain gate_in vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xload4 mirror_drain gate_in vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xload5 mirror_drain gate_in vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xload6 mirror_drain gate_in vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xload7 mirror_drain gate_in vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xload8 mirror_drain gate_in vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=16 ad=23.2 as=23.2 pd=160.58 ps=160.58
 lbreak  gate_out gate_in 1g
 cinject gate_in inject 1
 vinject inject 0 dc 0 ac 1
 
-.nodeset v(gate_out)=0.7 v(gate_in)=0.7 v(ngate)=0.65
+.nodeset v(gate_out)=0.7 v(gate_in)=0.7 v(xbias.ngate)=0.65
 
 .control
 set num_threads=1
 op
-let iref_ua = vm_loop#branch / 2 * 1e6
+* the core's 1:1 copy stands for the reference
+let iref_ua = vib_core#branch * 1e6
 echo "loop_iref_ua = $&iref_ua"
 set iref = $&iref_ua
 

@@ -12,14 +12,15 @@ ren     en_drive en 1k
 vlo lo_source 0 sin(0 0.2 826e6)
 rlo lo_source lo 50
 
-* IF: ground-referenced 100 ohm source, AC-coupled by 1 nF per pin
+* IF: ground-referenced 100 ohm source, AC-coupled by 2.2 nF per pin, the largest
+* capacitor the pin table allows and the slowest to charge at enable
 * The coupling capacitors start discharged because the macro's common mode is off while en is low.
 vifp ifp_source 0 sin(0 44.72m 10e6)
 vifn ifn_source 0 sin(0 -44.72m 10e6)
 rifp ifp_source ifp_couple 50
 rifn ifn_source ifn_couple 50
-cifp ifp_couple ifp 1n
-cifn ifn_couple ifn 1n
+cifp ifp_couple ifp 2.2n
+cifn ifn_couple ifn 2.2n
 
 * trim code 0
 vcode5 code5_drive 0 0

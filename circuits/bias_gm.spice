@@ -41,34 +41,37 @@ Xsoff   kick     enb      vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 .ends bias_gm_loop
 
 * ============================================================================
-* Bias block, regulator loop open
+* Bias block, both loops open
 * ============================================================================
-* The regulator's sense input is a port of its own, so the cmloop bench can break
-* the loop at the running operating point. bias_gm below joins it to vcm_if.
-.subckt bias_gm_open vdd vss en enb ib_balun ib_core ib_bleed ib_dac ib_outp ib_outn vptat vcm_sense vcm_if vb_lo vb_quad
+* The beta multiplier's two gate nets and the regulator's sense input are ports
+* of their own, so the loop and cmloop benches can break either loop at the
+* running operating point with each side keeping its own load. gate_out carries
+* the diode and every output mirror, gate_in the copy device alone. bias_gm
+* below joins both breaks and holds no devices.
+.subckt bias_gm_open vdd vss en enb ib_balun ib_core ib_bleed ib_dac ib_outp ib_outn vptat gate_out gate_in vcm_sense vcm_if vb_lo vb_quad
 
 * enable inverter
 Xinvp   enb      en       vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the enb port
 Xinvn   enb      en       vss   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reference loop, gate net joined
-Xloop   vdd vss en enb pgate pgate ngate vptat bias_gm_loop
+Xloop   vdd vss en enb gate_out gate_in ngate vptat bias_gm_loop
 
 * output mirrors
-Xobalun ib_balun pgate    vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 1:1 with Xpdiode
-Xocore  ib_core  pgate    vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 1:1 with Xpdiode
-Xodac   ib_dac   pgate    vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 1:1 with Xpdiode
-Xooutp  ib_outp  pgate    vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 1:1 with Xpdiode
-Xooutn  ib_outn  pgate    vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 1:1 with Xpdiode
+Xobalun ib_balun gate_out vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 1:1 with Xpdiode
+Xocore  ib_core  gate_out vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 1:1 with Xpdiode
+Xodac   ib_dac   gate_out vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 1:1 with Xpdiode
+Xooutp  ib_outp  gate_out vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 1:1 with Xpdiode
+Xooutn  ib_outn  gate_out vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 1:1 with Xpdiode
 
 * nmos bias rail and bleed sink
-Xpnbias nbias    pgate    vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 1:1 with Xpdiode
+Xpnbias nbias    gate_out vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 1:1 with Xpdiode
 Xnbias  nbias    nbias    vss   vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; gm/ID 13 at 2.5 uA/um
 Xnboff  nbias    enb      vss   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum
 Xobleed ib_bleed nbias    vss   vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 1:1 with Xnbias
 
 * IF common-mode replica
-Xpref   vref     pgate    vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 1:1 with Xpdiode
+Xpref   vref     gate_out vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 1:1 with Xpdiode
 * Xnrep has its body at vss while the IF pair has its own, so vcm_if and with it the
 * IF tail sit about 45 mV higher than a replica in its own well would put them.
 Xnrep   vref     vref     rtail vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; gm/ID 13 at 2.5 uA/um, IF pair density
@@ -102,7 +105,7 @@ Xcmill  vcm_if   cmill    sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; 4.1 pF, unity g
 Xrz     cmill    agate    vss       sky130_fd_pr__res_high_po w=1.41 l=10 ; 2.6 kohm
 
 * LO balun gate bias
-Xplo    vb_lo    pgate    vdd   vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=16 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; 2:1 with Xpdiode, 40 uA
+Xplo    vb_lo    gate_out vdd   vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=16 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; 2:1 with Xpdiode, 40 uA
 Xrlo    vb_lo    lodiode  vss       sky130_fd_pr__res_high_po w=1.41 l=12 ; 3.1 kohm, 0.12 V above the diode
 Xnlo    lodiode  lodiode  vss   vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 nf=2 ad=0.49 as=0.49 pd=3.98 ps=3.98 ; gm/ID 10 at 23.6 uA/um, doubled for Vth matching
 Xclo    vb_lo    vss      sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, 10 ns with the 5.6 kohm source
@@ -110,7 +113,7 @@ Xclo    vb_lo    vss      sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, 10 ns w
 * One current sets the stack. Xrqt repeats Xrtail at the same current for the IF
 * tail level, Xrqh adds the IF pair's headroom, and Xnq is one quad device at its
 * density at the LO crossing, body at vss like the quad.
-Xpq     vb_quad  pgate    vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 1:1 with Xpdiode
+Xpq     vb_quad  gate_out vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 1:1 with Xpdiode
 Xnq     vb_quad  vb_quad  qsrc  vss sky130_fd_pr__nfet_01v8 w=5.25 l=0.3 ad=1.52 as=1.52 pd=11.08 ps=11.08 ; 3.8 uA/um, quad at 0.25 mA a device
 Xrqt    qsrc     qmid     vss       sky130_fd_pr__res_high_po w=1.41 l=52 ; 12.3 kohm, as Xrtail
 Xrqh    qmid     qbot     vss       sky130_fd_pr__res_high_po w=1.41 l=72 ; 17 kohm, 0.34 V of IF pair headroom
@@ -125,5 +128,5 @@ Xcq     vb_quad  vss      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF, shunt
 * Bias block
 * ============================================================================
 .subckt bias_gm vdd vss en enb ib_balun ib_core ib_bleed ib_dac ib_outp ib_outn vptat vcm_if vb_lo vb_quad
-Xopen   vdd vss en enb ib_balun ib_core ib_bleed ib_dac ib_outp ib_outn vptat vcm_if vcm_if vb_lo vb_quad bias_gm_open
+Xopen   vdd vss en enb ib_balun ib_core ib_bleed ib_dac ib_outp ib_outn vptat pgate pgate vcm_if vcm_if vb_lo vb_quad bias_gm_open
 .ends bias_gm

@@ -68,20 +68,22 @@ Xrqn vb_quad lon vss sky130_fd_pr__res_high_po w=0.35 l=20.5
 
 * ---------------------------------------------------------------- switching quad
 * L 0.3, W 63 (19 um2), gm/ID 13 at 0.5 mA and 16 at the crossing (gmid_nfet_01v8_tt)
+* Eight fingers, drawn as two halves of four so that every drain stripe is inner
 * Body stays at vss. Separate quad p-wells tied to dacp and dacn were tried, but
 * their well diodes stop the transient with a vanishing timestep in ngspice.
-Xq1 outp lop dacp vss sky130_fd_pr__nfet_01v8 w=63 l=0.3 nf=6
+Xq1 outp lop dacp vss sky130_fd_pr__nfet_01v8 w=63 l=0.3 nf=8
 + ad=18.27 as=18.27 pd=126.58 ps=126.58
-Xq2 outn lon dacp vss sky130_fd_pr__nfet_01v8 w=63 l=0.3 nf=6
+Xq2 outn lon dacp vss sky130_fd_pr__nfet_01v8 w=63 l=0.3 nf=8
 + ad=18.27 as=18.27 pd=126.58 ps=126.58
-Xq3 outp lon dacn vss sky130_fd_pr__nfet_01v8 w=63 l=0.3 nf=6
+Xq3 outp lon dacn vss sky130_fd_pr__nfet_01v8 w=63 l=0.3 nf=8
 + ad=18.27 as=18.27 pd=126.58 ps=126.58
-Xq4 outn lop dacn vss sky130_fd_pr__nfet_01v8 w=63 l=0.3 nf=6
+Xq4 outn lop dacn vss sky130_fd_pr__nfet_01v8 w=63 l=0.3 nf=8
 + ad=18.27 as=18.27 pd=126.58 ps=126.58
 
 * ---------------------------------------------------------------- loads
-* 650 ohm, W 2.85 keeps the body at 0.18 mA/um at the 0.5 mA mean current
-Xrlp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=4.44
-Xrln vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=4.44
+* 650 ohm as two 1300 ohm strips each, W 1.41 keeps 0.18 mA/um at the 0.5 mA mean
+* current. Two whole strips let each load be drawn on both sides of the centre.
+Xrlp vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=4.43 mult=2 m=2
+Xrln vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=4.43 mult=2 m=2
 
 .ends gilbert_core

@@ -97,6 +97,12 @@ class Layout:
         self.library.add(self.top)
         self.shapes = {name: [] for name in SPACE}
         self.cells = {}
+        self.wells = []
+
+    def well(self, net, box):
+        """Record an isolated p-well over deep n-well, for its junction estimate."""
+        width, height = box[2] - box[0], box[3] - box[1]
+        self.wells.append((net, width * height, 2 * (width + height)))
 
     def load(self):
         """Read every generated device cell of the block."""
@@ -230,6 +236,17 @@ class Device:
         low, high = max(ring[1], stripe[1]), min(ring[3], stripe[3])
         self.layout.rect("m1", min(ring[0], stripe[0]), low, max(ring[2], stripe[2]), high, net)
 
+    def fingers(self):
+        """Centre of each gate finger, midway between its two contact stripes.
+
+        A device without fingers (a resistor strip) counts once, at its centre.
+        """
+        stripes = [self.box(b) for b in self.cell.stripes]
+        if len(stripes) < 2:
+            return [(self.x, self.y)]
+        return [((left[2] + right[0]) / 2, (left[1] + left[3]) / 2)
+                for left, right in zip(stripes, stripes[1:])]
+
     def terminal(self, side):
         """A resistor end, as a metal1 pad."""
         return self.box(self.cell.top[0] if side == "top" else self.cell.bottom[0])
@@ -345,11 +362,24 @@ def grow(box, margin):
     return (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)
 
 
+def centroids(matched):
+    """Print the centroid of each matched device from the fingers of its drawn cells."""
+    for name, devices in matched.items():
+        points = [point for device in devices for point in device.fingers()]
+        x = sum(point[0] for point in points) / len(points)
+        y = sum(point[1] for point in points) / len(points)
+        print(f"{name:8s} {len(devices):3d} cells, centroid ({x:8.3f}, {y:8.3f}) um")
+
+
 def write(layout):
-    """Write the block's GDS into build/gds and print its size."""
+    """Write the block's GDS and its list of isolated p-wells into build/gds."""
     os.makedirs(BUILD, exist_ok=True)
     output = os.path.join(BUILD, layout.block + ".gds")
     layout.library.write_gds(output)
+    with open(os.path.join(BUILD, layout.block + "_wells.txt"), "w") as handle:
+        handle.write("# net area_um2 edge_um, written by layout/" + layout.block + ".py\n")
+        for net, area, edge in layout.wells:
+            handle.write(f"{net} {area:.2f} {edge:.2f}\n")
     (x0, y0), (x1, y1) = layout.top.bounding_box()
     print(f"{output}: {x1 - x0:.1f} x {y1 - y0:.1f} um")
     return output

@@ -6,7 +6,7 @@ import sys
 
 import gdstk
 
-from drawing import (BUS_PITCH, GAP, LAYER, ROW_GAP, Channel, Layout, contact_ring,
+from drawing import (BUS_PITCH, GAP, LAYER, ROW_GAP, Channel, Layout, centroids, contact_ring,
                      generate_devices, grow, spread, trunk, write)
 
 # ----------------------------------------------------------------------------
@@ -29,10 +29,10 @@ DEVICES = {
     "boff":     ("pfet_01v8",          1.0,  0.15,  1,  1),   # Xboff
     "bref":     ("pfet_01v8",          4.0,  1.0,   1,  1),   # Xbref
     "bleed":    ("pfet_01v8",          4.0,  1.0,  25,  2),   # Xbp, Xbn 25 x 4
-    "quad":     ("nfet_01v8",         10.5,  0.3,   6,  4),   # Xq1 to Xq4
+    "quad":     ("nfet_01v8",         7.875, 0.3,   4,  8),   # Xq1 to Xq4, two halves each
     "rterm":    ("res_high_po_5p73",   5.73, 2.24,  1,  8),   # Xrtp, Xrtn 4 each
     "rbias":    ("res_high_po_0p35",   0.35, 20.5,  1,  2),   # Xrqp, Xrqn
-    "rload":    ("res_high_po_2p85",   2.85, 2.22,  1,  4),   # Xrlp, Xrln 2 in series
+    "rload":    ("res_high_po_1p41",   1.41, 4.43,  1,  4),   # Xrlp, Xrln 2 each
 }
 
 # ----------------------------------------------------------------------------
@@ -42,13 +42,14 @@ DEVICES = {
 # rows), IF pair and replica over deep n-well, switching quad with its gate
 # bias, loads, bleed mirror. Each channel between rows holds metal4 buses.
 # Mirror nets share one level, left and right of the centre line, so that
-# both cross the same wires. In the quad channel dacp and dacn must overlap,
-# so they get two levels with vss on either side of the pair.
+# both cross the same wires. Where the quad array needs both of a pair across
+# its whole width (dacp and dacn, outp and outn, and the crossed LO lines),
+# the pair takes two adjacent levels.
 CHANNEL_NETS = {
     "bottom": ["vss", "vcm_if", "ifp", "ifn", "en", "enb", "ib", "nrep"],
     "tail":   ["tail", "nref", "nrep", "vcm_if", "ifp", "ifn"],
-    "quad":   ["vdd", ("lop", "lon"), "vss", "dacp", "dacn", "vss"],
-    "load":   [("dacp", "dacn"), "vss", ("lop", "lon"), "vb_quad", "outp", "outn"],
+    "quad":   ["vdd", "vss", "lop", "lon", "vss", "dacp", "dacn", "vss"],
+    "load":   ["vss", "dacp", "dacn", "vss", ("lop", "lon"), "vb_quad", "outp", "outn"],
     "bleed":  ["vdd", ("dacp", "dacn"), "ib_bleed", "en", "enb"],
 }
 TRUNKS = [
@@ -68,6 +69,9 @@ TRUNKS = [
     ("lop",    -12.5, ["quad", "load"]),
     ("lon",     12.5, ["quad", "load"]),
 ]
+
+
+BLEED_VDD = (-25.0, -7.2, -2.4, 2.4, 7.2, 25.0)   # vdd stubs of the bleed row
 
 
 def build():
@@ -150,10 +154,13 @@ def build():
     lower_y = tail_channel + ROW_GAP + 1.6 + 1.5 + cell["if_unit"].height / 2
     upper_y = lower_y + cell["if_unit"].height + 1.0
     lines = {"dacp": [], "dacn": [], "tail": [], "ifp": [], "ifn": []}
+    pair = {"Xifp": [], "Xifn": []}
     for row_y, roles in ((upper_y, "DABBAD"), (lower_y, "DBAABD")):
         devices = spread(layout, names, row_y)
         reach = (devices[0].left, devices[-1].right)
         for device, role in zip(devices, roles):
+            if role in "AB":
+                pair["Xifp" if role == "A" else "Xifn"].append(device)
             if role == "D":
                 lines["tail"].append(device.strap("tail", "all", -1.1, 1.1, ring=True,
                                                   x0=reach[0], x1=reach[1]))
@@ -183,6 +190,7 @@ def build():
 
     # deep n-well and its vdd ring
     well = grow((array[0], array[1], end + 0.3, array[3]), 1.5)
+    layout.well("tail", well)
     outer = grow(well, 1.6)
     layout.top.add(gdstk.rectangle(grow(well, 1.2)[:2], grow(well, 1.2)[2:], *LAYER["dnwell"]))
     for box in ((outer[0], outer[1], outer[2], well[1]), (outer[0], well[3], outer[2], outer[3]),
@@ -206,32 +214,48 @@ def build():
         channels["tail"].drop("ifn", lines["ifn"], -x, through=[highest])
 
     # ---------------------------------------------------------------- switching quad
-    # q1 and q2 (dacp) on one diagonal, q3 and q4 (dacn) on the other, so each
-    # pair has its centroid in the middle. Rows share a drain net, columns an LO
-    # line, and the layout is its own mirror image with lop and lon exchanged.
-    # Upper sources go up to the load channel and lower ones down, and outp and
-    # outn take one full-height stub each, either side of the centre, so the
-    # array is also its own image turned half a turn.
+    # Each quad device is split into halves in a 2 x 4 array, the second half
+    # of each placed point-symmetric to the first, so all four devices share the
+    # array centre. The upper row takes lop on the left and lon on the right and
+    # the lower row the reverse, so the LO lines cross in the quad channel,
+    # where each has a full-width bus. The array is its own mirror image with
+    # lop and lon, and dacp and dacn, exchanged, so each LO line couples alike
+    # to each output. Upper halves are wired up to the load channel, lower
+    # halves down to the quad channel. The two halves in a column share a drain
+    # net, so each lower drain goes up on its column's upper drain stub, and the
+    # outputs need no bus below the array.
+    #             drain  gate  source
+    QUAD = {"q1": ("outp", "lop", "dacp"), "q2": ("outn", "lon", "dacp"),
+            "q3": ("outp", "lon", "dacn"), "q4": ("outn", "lop", "dacn")}
+    ROWS = (("upper", ["q1", "q4", "q2", "q3"]), ("lower", ["q3", "q2", "q4", "q1"]))
+    pitch = cell["quad"].width + GAP
+    columns = [(index - 1.5) * pitch for index in range(4)]
     lower_y = quad_channel + ROW_GAP + cell["quad"].height / 2
     upper_y = lower_y + cell["quad"].height + GAP
-    column = 4.0
-    q1 = layout.place("quad", -column, upper_y)
-    q3 = layout.place("quad", column, upper_y)
-    q4 = layout.place("quad", -column, lower_y)
-    q2 = layout.place("quad", column, lower_y)
-    reach = (q1.left, q3.right)
-    outp = [device.strap("outp", "odd", 2.6, 4.8, x0=reach[0], x1=reach[1]) for device in (q1, q3)][0]
-    outn = [device.strap("outn", "odd", -4.8, -2.6, x0=reach[0], x1=reach[1]) for device in (q4, q2)][0]
-    q1_source = q1.strap("dacp", "even", -1.2, 1.2)
-    q3_source = q3.strap("dacn", "even", -1.2, 1.2)
-    channels["quad"].drop("dacn", q4.strap("dacn", "even", -1.2, 1.2), -column - 1.0)
-    channels["quad"].drop("dacp", q2.strap("dacp", "even", -1.2, 1.2), column + 1.0)
-    channels["quad"].drop("vss", [q1.strap("vss", None, -4.8, -3.4), q4.strap("vss", None, 3.4, 4.8)],
-                          -column - 2.1)
-    channels["quad"].drop("vss", [q3.strap("vss", None, -4.8, -3.4), q2.strap("vss", None, 3.4, 4.8)],
-                          column + 2.1)
-    channels["quad"].drop("lop", q4.gate("lop", "bottom"), -column)
-    channels["quad"].drop("lon", q2.gate("lon", "bottom"), column)
+    halves = {name: [] for name in QUAD}
+    wiring = []
+    drains = {}
+    for row, names in ROWS:
+        flip = 1 if row == "upper" else -1
+        row_y = upper_y if row == "upper" else lower_y
+        for x, name in zip(columns, names):
+            device = layout.place("quad", x, row_y)
+            halves[name].append(device)
+            drain, gate, source = QUAD[name]
+            side = -1 if x < 0 else 1
+            reach = dict(x0=x - 1.45, x1=x + 1.45)
+            pins = [(drain, device.strap(drain, "odd", *sorted((flip * 2.2, flip * 3.2)), **reach), 1.2),
+                    (source, device.strap(source, "even", -0.5, 0.5, **reach), 0.4),
+                    (gate, device.gate(gate, "top" if row == "upper" else "bottom"), -0.4),
+                    ("vss", device.strap("vss", None, *sorted((-flip * 4.4, -flip * 3.4)), **reach), -1.2)]
+            for net, pin, offset in pins:
+                if net == drain:
+                    drains.setdefault(x, []).append(pin)
+                else:
+                    wiring.append((row, net, pin, x + side * offset))
+    for row, net, pin, x in wiring:
+        if row == "lower":
+            channels["quad"].drop(net, pin, x)
     load_channel_y = upper_y + cell["quad"].height / 2
     middle = (lower_y + upper_y) / 2
     bias = {}
@@ -239,43 +263,48 @@ def build():
         resistor = layout.place("rbias", side * 10.0, middle)
         bias[net] = resistor
         channels["quad"].drop(net, resistor.terminal("bottom"), side * 10.0, "m1")
-        ring = resistor.strap("vss", None, -1.0, 1.0, **({"x1": -7.9} if side < 0 else {"x0": 7.9}))
-        channels["quad"].drop("vss", ring, side * 8.2)
+        ring = resistor.strap("vss", None, -1.0, 1.0, **({"x0": -11.6} if side < 0 else {"x1": 11.6}))
+        channels["quad"].drop("vss", ring, side * 11.3)
     load_channel_y = max(load_channel_y, bias["lop"].top)
     load_top = open_channel("load", load_channel_y + ROW_GAP)
-    channels["load"].drop("dacp", q1_source, -column - 1.0)
-    channels["load"].drop("dacn", q3_source, column + 1.0)
-    channels["load"].drop("lop", q1.gate("lop", "top"), -column)
-    channels["load"].drop("lon", q3.gate("lon", "top"), column)
-    channels["load"].drop("outp", outp, -0.45, through=[(outn[1] + outn[3]) / 2])
-    channels["load"].drop("outn", outn, 0.45)
+    for row, net, pin, x in wiring:
+        if row == "upper":
+            channels["load"].drop(net, pin, x)
+    output_stubs = {}
+    for (x, pins), name in zip(sorted(drains.items()), ROWS[0][1]):
+        stub = x + (-1.2 if x < 0 else 1.2)
+        output_stubs[stub] = QUAD[name][0]
+        channels["load"].drop(QUAD[name][0], pins, stub)
     for side, net in ((-1, "lop"), (1, "lon")):
         channels["load"].drop("vb_quad", bias[net].terminal("top"), side * 10.0, "m1")
+    matched = dict(pair, **{f"X{name}": devices for name, devices in halves.items()})
 
     # ---------------------------------------------------------------- loads
-    # Each load is two strips in series, interleaved A B A B
+    # Each load is two parallel strips, placed A B B A about the centre line.
+    # Every strip is whole, so the drawn resistance is the schematic's with its
+    # end contacts; half-length strips in series read 22 % high and pass LVS.
     y = load_top + ROW_GAP + cell["rload"].height / 2
-    strips = [layout.place("rload", x, y) for x in (-7.2, -2.4, 2.4, 7.2)]
-    for strip in strips:
+    # Each strip sits over its column's drain stub of the quad, so both share one
+    # metal3 stub into the load channel, and comes up to vdd clear of the bleed
+    # row's vdd stubs.
+    strips = [(layout.place("rload", x, y), net) for x, net in sorted(output_stubs.items())]
+    for strip, _ in strips:
         ring = strip.strap("vss", None, -0.4, 0.4, x0=-11.5, x1=11.5)
     for x in (-11.2, 11.2):
         channels["load"].drop("vss", ring, x)
-    for (first, second), level, net in (((0, 2), (-3.05, -2.2), "load_p"),
-                                        ((1, 3), (-1.95, -1.165), "load_n")):
-        for index in (first, second):
-            pad = strips[index].terminal("bottom")
-            layout.via("via1", pad[0] + 0.1, y + level[0], pad[2] - 0.1, y + level[1], net)
-        layout.rect("m2", strips[first].x - 1.3, y + level[0], strips[second].x + 1.3, y + level[1], net)
-    bleed_y = open_channel("bleed", strips[0].top + ROW_GAP)
-    channels["bleed"].drop("vdd", strips[0].terminal("top"), -7.2, "m1")
-    channels["bleed"].drop("vdd", strips[1].terminal("top"), -2.4, "m1")
-    channels["load"].drop("outp", strips[2].terminal("top"), 2.4, "m1")
-    channels["load"].drop("outn", strips[3].terminal("top"), 7.2, "m1")
+    bleed_y = open_channel("bleed", strips[0][0].top + ROW_GAP)
+    for strip, net in strips:
+        clash = min(BLEED_VDD, key=lambda x: abs(x - strip.x))
+        offset = 0.0 if abs(clash - strip.x) >= 0.85 else (0.45 if strip.x > clash else -0.45)
+        channels["bleed"].drop("vdd", strip.terminal("top"), strip.x + offset, "m1")
+        channels["load"].drop(net, strip.terminal("bottom"), strip.x, "m1")
+    matched.update({"Xrlp": [strips[0][0], strips[3][0]], "Xrln": [strips[1][0], strips[2][0]]})
 
     # ---------------------------------------------------------------- bleed mirror
     y = bleed_y + ROW_GAP + cell["bleed"].height / 2
     inverter, bleed_p, reference, bleed_n, off = spread(
         layout, ["invp", "bleed", "bref", "bleed", "boff"], y)
+    matched.update({"Xbp": [bleed_p], "Xbn": [bleed_n]})
     reach = (inverter.left, off.right)
     layout.top.add(gdstk.rectangle((reach[0], bleed_p.bottom), (reach[1], bleed_p.top),
                                    *LAYER["nwell"]))
@@ -287,7 +316,7 @@ def build():
     for device in (inverter, off):
         device.bridge("vdd")
         device.strap("vdd", None, -1.25, -0.93, x0=reach[0], x1=reach[1])
-    for x in (-25.0, -7.2, -2.4, 2.4, 7.2, 25.0):
+    for x in BLEED_VDD:
         channels["bleed"].drop("vdd", vdd, x)
     channels["bleed"].drop("dacp", bleed_p.strap("dacp", "odd", -0.17, 0.8), -14.0)
     channels["bleed"].drop("dacn", bleed_n.strap("dacn", "even", -0.17, 0.8), 14.0)
@@ -312,6 +341,7 @@ def build():
     for net, name in ports.items():
         low, high = channels[name].span[(net, channels[name].level(net))]
         layout.label(net, "m4", (low + high) / 2, channels[name].bus_y(net))
+    centroids(matched)
     return layout
 
 

@@ -33,7 +33,7 @@ def run_cmloop(tmp_path, edit_deck=lambda deck: deck, edit_bias=lambda text: tex
     return figures
 
 
-SOURCES = ("floating", "c1000", "c470", "c220", "c100")
+SOURCES = ("floating", "c1000", "c1500", "c2200")
 
 
 def test_running_regulator_gives_a_real_margin(tmp_path):
@@ -68,7 +68,7 @@ def test_pass_device_held_off_prints_the_failing_value(tmp_path):
 
 def test_dead_nodeset_never_passes_quietly(tmp_path):
     def dead_nodeset(deck):
-        dead = ".nodeset v(xbias.pgate)={vdd} v(xbias.ngate)=0 v(xbias.nbias)=0 v(vcm_if)=0 v(sense)=0 v(xbias.agate)={vdd}"
+        dead = ".nodeset v(pgate)={vdd} v(xbias.ngate)=0 v(xbias.nbias)=0 v(vcm_if)=0 v(sense)=0 v(xbias.agate)={vdd}"
         edited = re.sub(r"^\.nodeset .*$", dead, deck, flags=re.MULTILINE)
         assert edited != deck
         return edited

@@ -45,7 +45,7 @@ def test_bias_held_off_prints_the_failing_value(tmp_path):
 
 def test_zero_current_nodeset_never_passes_quietly(tmp_path):
     def zero_nodeset(deck):
-        edited = re.sub(r"^\.nodeset .*$", ".nodeset v(gate_out)={vdd} v(gate_in)={vdd} v(ngate)=0", deck, flags=re.MULTILINE)
+        edited = re.sub(r"^\.nodeset .*$", ".nodeset v(gate_out)={vdd} v(gate_in)={vdd} v(xbias.ngate)=0", deck, flags=re.MULTILINE)
         assert edited != deck
         return edited
 

@@ -1,9 +1,13 @@
 # ----------------------------------------------------------------------------
 # test_merge_fingers.py   Finger merge of an extracted netlist
 # ----------------------------------------------------------------------------
+from pathlib import Path
+
 import pytest
 
 from uplink import merge_fingers
+
+ROOT = Path(__file__).resolve().parent.parent
 
 NETLIST = """* core
 .subckt core d g s b x
@@ -36,8 +40,11 @@ def test_fingers_with_drain_and_source_swapped_merge():
     assert nets == ["d", "g", "s", "b", "sky130_fd_pr__nfet_01v8"]
     assert float(values["w"]) == pytest.approx(20)
     assert float(values["nf"]) == 2
-    assert float(values["ps"]) == pytest.approx(10.29 + 2100)
-    assert float(values["ad"]) == pytest.approx(2.95)
+    # X1 lies source first, so its as and ps belong to net d and its ad and pd to net s
+    assert float(values["ad"]) == pytest.approx(1.45 + 1.4)
+    assert float(values["as"]) == pytest.approx(1.45 + 1.5)
+    assert float(values["pd"]) == pytest.approx(10.29 + 2100)
+    assert float(values["ps"]) == pytest.approx(10.29 + 10.5)
 
 
 def test_other_gate_or_length_stays_apart():
@@ -84,3 +91,41 @@ def test_missing_file_and_empty_netlist_fail(tmp_path, monkeypatch):
     monkeypatch.setattr("sys.argv", ["merge_fingers", str(empty), str(output)])
     assert merge_fingers.main() == 2
     assert not output.exists()
+
+
+def junctions_by_net(text):
+    """Drain and source junction area and perimeter summed on each net."""
+    totals = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) < 6 or not words[0].startswith("X") or not words[5].startswith(merge_fingers.MOSFET_PREFIX):
+            continue
+        values = dict(word.split("=") for word in words[6:])
+        for net, area, perimeter in ((words[1], "ad", "pd"), (words[3], "as", "ps")):
+            entry = totals.setdefault(net, [0.0, 0.0])
+            entry[0] += merge_fingers.number(values.get(area, "0"), 0)
+            entry[1] += merge_fingers.number(values.get(perimeter, "0"), 0)
+    return totals
+
+
+def assert_conserved(before, after):
+    assert set(before) == set(after)
+    for net in before:
+        assert after[net][0] == pytest.approx(before[net][0], rel=1e-5, abs=1e-9), net
+        assert after[net][1] == pytest.approx(before[net][1], rel=1e-5, abs=1e-9), net
+
+
+def test_junctions_stay_on_their_nets_for_swapped_fingers():
+    assert_conserved(junctions_by_net(NETLIST), junctions_by_net(merge_fingers.merge(NETLIST)[0]))
+
+
+def test_junctions_stay_on_their_nets_in_the_drawn_blocks():
+    """Every extraction that make has built, merged again here, keeps each net's junctions."""
+    extracted = sorted(path for path in (ROOT / "build" / "extracted").glob("*.spice")
+                       if not path.name.endswith("_merged.spice"))
+    assert extracted, "no extraction in build/extracted: run make extract first"
+    for path in extracted:
+        text = path.read_text()
+        merged, count = merge_fingers.merge(text)
+        assert count > 0, path
+        assert_conserved(junctions_by_net(text), junctions_by_net(merged))

@@ -8,6 +8,7 @@ from collections import defaultdict
 from pathlib import Path
 
 PAIRS = (("dacp", "dacn"), ("lop", "lon"))
+OUTPUTS = ("outp", "outn")
 MIRROR = {"dacp": "dacn", "lop": "lon", "ifp": "ifn", "outp": "outn"}
 MIRROR.update({second: first for first, second in list(MIRROR.items())})
 LIMIT_FF = 0.5
@@ -78,6 +79,13 @@ def compare(table, first, second):
     return rows
 
 
+def lo_to_output(table, output):
+    """Coupling of lop and of lon to one output, whose difference is LO leakage there."""
+    if not neighbours(table, output):
+        raise NetlistError(f"net {output} is not in the netlist")
+    return (table.get(frozenset((output, "lop")), 0.0), table.get(frozenset((output, "lon")), 0.0))
+
+
 # ----------------------------------------------------------------------------
 # Record
 # ----------------------------------------------------------------------------
@@ -88,6 +96,7 @@ def main(argv=None):
     try:
         table = capacitors(args.netlist)
         results = {pair: compare(table, *pair) for pair in PAIRS}
+        outputs = {output: lo_to_output(table, output) for output in OUTPUTS}
     except NetlistError as error:
         print(f"core_caps: {error}", file=sys.stderr)
         return 2
@@ -106,6 +115,15 @@ def main(argv=None):
                       f"{abs(difference):.2f} fF, more than {LIMIT_FF} fF", file=sys.stderr)
                 status = 1
         print()
+    print(f"{'output':<12} {'lop fF':>8} {'lon fF':>8} {'diff':>7}")
+    for output, (from_lop, from_lon) in outputs.items():
+        difference = from_lop - from_lon
+        flag = "  over" if abs(difference) > LIMIT_FF else ""
+        print(f"{output:<12} {from_lop:8.3f} {from_lon:8.3f} {difference:+7.3f}{flag}")
+        if abs(difference) > LIMIT_FF:
+            print(f"core_caps: lop and lon couple to {output} {abs(difference):.3f} fF apart, "
+                  f"more than {LIMIT_FF} fF", file=sys.stderr)
+            status = 1
     return status
 
 

@@ -5,6 +5,8 @@ import argparse
 import sys
 from pathlib import Path
 
+from uplink import wells
+
 SUMMED = ("w", "ad", "as", "pd", "ps")
 MOSFET_PREFIX = ("sky130_fd_pr__nfet_", "sky130_fd_pr__pfet_")
 
@@ -59,7 +61,8 @@ def merge(text):
 
     Width, junction areas and perimeters add up and nf counts the fingers, so the kit's
     model sees the total width, as a schematic device with nf does. Drain and source
-    may come out of the extraction either way round, so they are matched as a pair.
+    may come out of the extraction either way round, so they are matched as a pair and
+    each finger's junctions are added to the net that they lie on.
     """
     output = []
     groups = {}
@@ -86,9 +89,11 @@ def merge(text):
             output.append(None)
         group = groups[key]
         group["fingers"] += fingers
+        # A finger written source first gives its drain junction to the group's source net.
+        swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"} if drain != group["drain"] else {}
         for item in SUMMED:
             if item in values:
-                group["sums"][item] += number(values[item], line_number)
+                group["sums"][swap.get(item, item)] += number(values[item], line_number)
 
     for group in groups.values():
         sums = " ".join(f"{item}={group['sums'][item]:.6g}" for item in SUMMED)
@@ -102,11 +107,15 @@ def main():
     parser = argparse.ArgumentParser(description="merge parallel MOSFET fingers of an extracted netlist")
     parser.add_argument("netlist")
     parser.add_argument("output")
+    parser.add_argument("--wells", help="isolated p-wells of the layout, one line a well: net, area, edge")
     args = parser.parse_args()
     try:
         text = Path(args.netlist).read_text()
         merged, devices = merge(text)
-    except (OSError, NetlistError) as error:
+        added = []
+        if args.wells:
+            merged, added = wells.add_wells(merged, wells.read_wells(args.wells))
+    except (OSError, NetlistError, wells.WellError) as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 2
     if devices == 0:
@@ -114,6 +123,8 @@ def main():
         return 2
     Path(args.output).write_text(f"* merged from {args.netlist} by uplink/merge_fingers.py\n" + merged)
     print(f"merge_fingers: {devices} devices written to {args.output}")
+    for line in added:
+        print(f"merge_fingers: p-well estimate {line}")
     return 0
 
 
