@@ -62,20 +62,33 @@ def test_hard_switching_has_the_square_wave_fundamental():
     assert modelfit.switching_fundamental(1.0, 1e-4) == pytest.approx(4 / math.pi, rel=1e-3)
 
 
-def test_switching_voltage_recovers_a_known_third_harmonic():
-    amplitude, voltage = 0.1, 0.05
-    switching = np.tanh(amplitude * np.sin(modelfit._phases()) / voltage)
-    ratio = abs(modelfit._harmonic(switching, 3)) / modelfit._harmonic(switching, 1)
-    assert modelfit.switching_voltage(amplitude, ratio) == pytest.approx(voltage, rel=1e-3)
+@pytest.mark.parametrize("voltage", [0.02, 0.08, 0.3])
+def test_switching_voltage_recovers_a_known_gain_change(voltage):
+    low, high = 0.14, 0.28
+    gains = [modelfit.switching_fundamental(amplitude, voltage) for amplitude in (low, high)]
+    assert modelfit.switching_voltage(low, gains[0], high, gains[1]) == pytest.approx(voltage, rel=1e-3)
 
 
-def test_square_wave_harmonics_read_as_hard_switching():
-    assert modelfit.switching_voltage(0.1, 0.34) == pytest.approx(1e-5)
+def test_a_factor_of_two_in_switching_voltage_is_told_apart():
+    low, high = 0.14, 0.28
+    gains = [modelfit.switching_fundamental(amplitude, 0.1) for amplitude in (low, high)]
+    found = modelfit.switching_voltage(low, gains[0], high, gains[1])
+    assert abs(found / 0.1 - 1) < 0.01 and abs(found / 0.2 - 1) > 0.4
 
 
-def test_core_without_third_harmonic_fails():
-    with pytest.raises(modelfit.FitError, match="third harmonic"):
-        modelfit.switching_voltage(0.1, 0.0)
+def test_flat_gain_reads_as_hard_switching():
+    assert modelfit.switching_voltage(0.1, 1.0, 0.2, 0.99) == pytest.approx(1e-5)
+
+
+def test_gain_rising_faster_than_the_lo_fails():
+    with pytest.raises(modelfit.FitError, match="softer"):
+        modelfit.switching_voltage(0.1, 1.0, 0.2, 2.1)
+
+
+@pytest.mark.parametrize("levels", [(0.2, 1.0, 0.1, 1.1), (0.1, 0.0, 0.2, 1.0), (-0.1, 1.0, 0.2, 1.0)])
+def test_levels_out_of_order_or_without_gain_fail(levels):
+    with pytest.raises(modelfit.FitError):
+        modelfit.switching_voltage(*levels)
 
 
 def sine_levels(amplitudes, limit, smoothness, gain=3.0):
@@ -208,3 +221,10 @@ def test_garbled_model_card_fails(tmp_path):
     path.write_text(".model upconverter_model upconverter\n+ stage_gain = 1.2x\n")
     with pytest.raises(modelbench.BenchError, match=":2:"):
         modelbench.read_card(path)
+
+
+def test_lo_source_amplitude_follows_its_available_power():
+    from uplink import modelbench
+    assert modelbench.lo_amplitude(-10.0) == pytest.approx(0.2)
+    assert modelbench.lo_amplitude(-7.0) == pytest.approx(0.2 * 10 ** 0.15)
+    assert modelbench.lo_amplitude(-13.0) == pytest.approx(0.2 / 10 ** 0.15)

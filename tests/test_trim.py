@@ -20,20 +20,26 @@ def linear_die(zero_code, step=1e-4, angle=0.7, quadrature=2e-5):
     return measure
 
 
+def assert_each_code_once(trace):
+    codes = [code for code, _ in trace]
+    assert len(codes) == len(set(codes))
+    assert 7 <= len(codes) <= 8
+
+
 @pytest.mark.parametrize("zero_code, expected", [
     (-30.2, -30), (-29.8, -30), (-3.3, -3), (3.4, 3), (2.6, 3), (29.1, 29), (28.7, 29),
 ])
 def test_search_finds_the_nearest_code(zero_code, expected):
     code, trace = trim.search(linear_die(zero_code))
     assert code == expected
-    assert len(trace) == 9
+    assert_each_code_once(trace)
 
 
 @pytest.mark.parametrize("zero_code, expected", [(-30.2, -30), (-3.3, -3), (3.4, 3), (29.1, 29)])
 def test_search_with_sign_swapped_dac(zero_code, expected):
     code, trace = trim.search(linear_die(zero_code, step=-1e-4, angle=2.5))
     assert code == expected
-    assert len(trace) == 9
+    assert_each_code_once(trace)
 
 
 def test_offsets_of_opposite_sign_give_opposite_codes():
@@ -46,7 +52,7 @@ def test_offsets_of_opposite_sign_give_opposite_codes():
 def test_search_saturates_at_the_ends(zero_code, expected):
     code, trace = trim.search(linear_die(zero_code))
     assert code == expected
-    assert len(trace) == 9
+    assert_each_code_once(trace)
 
 
 def test_neighbour_check_takes_the_smaller_in_both_orders():
@@ -197,3 +203,17 @@ def test_source_offset_reaches_every_run_of_the_deck(tmp_path):
     text, _, _ = trim.deck(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, 5, False,
                            tmp_path / "w.txt", 12e-3)
     assert text.count("sin(0.006 0 ") == 2
+
+
+def test_search_never_measures_a_code_twice():
+    calls = []
+    die = linear_die(22.4)
+
+    def measure(code):
+        calls.append(code)
+        return die(code)
+
+    code, trace = trim.search(measure)
+    assert code == 22
+    assert len(calls) == len(set(calls)) == len(trace)
+    assert calls[:3] == [16, -16, 0]

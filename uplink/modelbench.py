@@ -16,6 +16,9 @@ F_RF = 836e6
 F_LO = F_RF - stimulus.F_IF
 IF_NOMINAL_DBM = -20.0
 IF_CORE_DBM = (-20.0, -14.0, -10.0)
+IF_SMALL_DBM = -35.0
+LO_NOMINAL_DBM = -10.0
+LO_LEVELS_DBM = (-13.0, -7.0)
 LEAKAGE_CODES = (-16, 16)
 STAGE_SCALES = (0.5, 1.0, 1.5, 2.0, 2.5, 3.0)
 SWEEP_DBM = np.arange(-35.0, 0.5, 1.0)
@@ -196,11 +199,17 @@ def stage_small_signal(runner):
             "output_resistance": source.real / 2}
 
 
-def core_lines(runner, stage, available_dbm, code, stop, start):
+def lo_amplitude(available_dbm):
+    """Peak of the LO source behind 50 ohm for an available power, 0.2 V at -10 dBm."""
+    return 0.2 * 10 ** ((available_dbm - LO_NOMINAL_DBM) / 20)
+
+
+def core_lines(runner, stage, available_dbm, code, stop, start, lo_dbm=LO_NOMINAL_DBM):
     amplitude = stimulus.if_amplitude(available_dbm) if available_dbm is not None else 0.0
-    lines = [f"* core block run, IF {available_dbm} dBm, code {code}",
+    lines = [f"* core block run, IF {available_dbm} dBm, LO {lo_dbm:g} dBm, code {code}",
              *runner.includes(runner.folder / "split.spice")]
-    lines += stimulus.supply() + stimulus.lo(F_LO) + stimulus.intermediate(amplitude) + stimulus.code(code)
+    lines += stimulus.supply() + stimulus.lo(F_LO, lo_amplitude(lo_dbm))
+    lines += stimulus.intermediate(amplitude) + stimulus.code(code)
     lines += [f"xmacro {stimulus.PINS} core_outp core_outn stage_inp stage_inn upconverter_split",
               f"rload outp outn {LOAD_OHM:g}",
               "* output stage inputs as their small-signal equivalent, stages idle",
@@ -227,9 +236,11 @@ def core_lines(runner, stage, available_dbm, code, stop, start):
     return lines
 
 
-def core_run(runner, stage, available_dbm):
+def core_run(runner, stage, available_dbm, lo_dbm=LO_NOMINAL_DBM):
     name = f"core_if_m{abs(available_dbm):g}dbm"
-    lines = core_lines(runner, stage, available_dbm, 0, SETTLE + WINDOW, SETTLE / 2)
+    if lo_dbm != LO_NOMINAL_DBM:
+        name += f"_lo_m{abs(lo_dbm):g}dbm"
+    lines = core_lines(runner, stage, available_dbm, 0, SETTLE + WINDOW, SETTLE / 2, lo_dbm)
     values = runner.run(name, [line.replace("{name}", name) for line in lines])
     columns = runner.waveform(name)
     time = columns["time"]
@@ -238,8 +249,7 @@ def core_run(runner, stage, available_dbm):
         return spectrum.tone(time, values, frequency, SETTLE, SETTLE + WINDOW)
 
     diff = columns["core_p"] - columns["core_n"]
-    return {"sideband": at(diff, F_RF), "third": at(diff, 3 * F_LO + stimulus.F_IF),
-            "if": at(columns["if_diff"], stimulus.F_IF),
+    return {"sideband": at(diff, F_RF), "if": at(columns["if_diff"], stimulus.F_IF),
             "if_current": at(columns["if_current"], stimulus.F_IF),
             "lo": at(columns["lo_pin"], F_LO), "lo_current": at(columns["lo_current"], F_LO),
             "if_common_mode": float(np.mean(columns["if_cm"][time >= SETTLE])),
@@ -305,11 +315,14 @@ def standby_run(runner):
     return need(runner.run("standby", lines), ("idd",), "standby")[0]
 
 
-def chain_run(runner, available_dbm):
+def chain_run(runner, available_dbm, lo_dbm=LO_NOMINAL_DBM):
     name = f"chain_if_{available_dbm:+.1f}dbm".replace("+", "p").replace("-", "m").replace(".", "p")
-    lines = [f"* whole macro on transistors, IF {available_dbm:.1f} dBm",
+    if lo_dbm != LO_NOMINAL_DBM:
+        name += f"_lo_m{abs(lo_dbm):g}dbm"
+    lines = [f"* whole macro on transistors, IF {available_dbm:.1f} dBm, LO {lo_dbm:g} dBm",
              *runner.includes(runner.root / "circuits/upconverter.spice")]
-    lines += stimulus.supply() + stimulus.lo(F_LO) + stimulus.intermediate(stimulus.if_amplitude(available_dbm))
+    lines += stimulus.supply() + stimulus.lo(F_LO, lo_amplitude(lo_dbm))
+    lines += stimulus.intermediate(stimulus.if_amplitude(available_dbm))
     lines += stimulus.code(0) + [f"rload outp outn {LOAD_OHM:g}", f"xmacro {stimulus.PINS} upconverter"]
     lines += control(
         "save outp outn",
@@ -337,12 +350,14 @@ def model_card(parameters):
     return "\n".join(lines) + "\n"
 
 
-def model_deck(osdi, card, vdd, available_dbm, output, f_lo=F_LO, code=0, settle=SETTLE, window=WINDOW):
+def model_deck(osdi, card, vdd, available_dbm, output, f_lo=F_LO, code=0, settle=SETTLE, window=WINDOW,
+               lo_dbm=LO_NOMINAL_DBM):
     """The model alone between the bench's sources and load, its differential output to a file."""
     amplitude = stimulus.if_amplitude(available_dbm) if available_dbm is not None else 0.0
-    lines = [f"* model, IF {available_dbm} dBm, LO {f_lo:.6g} Hz, code {code}", ".control", f"pre_osdi {osdi}", ".endc",
-             f".param vdd={vdd:g}", f".include {card}"]
-    lines += stimulus.supply() + stimulus.lo(f_lo) + stimulus.intermediate(amplitude) + stimulus.code(code)
+    lines = [f"* model, IF {available_dbm} dBm, LO {f_lo:.6g} Hz at {lo_dbm:g} dBm, code {code}",
+             ".control", f"pre_osdi {osdi}", ".endc", f".param vdd={vdd:g}", f".include {card}"]
+    lines += stimulus.supply() + stimulus.lo(f_lo, lo_amplitude(lo_dbm))
+    lines += stimulus.intermediate(amplitude) + stimulus.code(code)
     lines += [f"rload outp outn {LOAD_OHM:g}", f"nmacro {stimulus.PINS} upconverter_model"]
     lines += control(f"tran 5p {settle + window:.10g} {settle / 2:.6g} {MAX_STEP:.6g}",
                      "let vout = v(outp) - v(outn)",
@@ -350,9 +365,9 @@ def model_deck(osdi, card, vdd, available_dbm, output, f_lo=F_LO, code=0, settle
     return lines
 
 
-def model_run(runner, osdi, vdd, available_dbm, index):
+def model_run(runner, osdi, vdd, available_dbm, index, lo_dbm=LO_NOMINAL_DBM):
     name = f"model_{index:02d}"
-    runner.run(name, model_deck(osdi, "model_card.spice", vdd, available_dbm, f"{name}.txt"))
+    runner.run(name, model_deck(osdi, "model_card.spice", vdd, available_dbm, f"{name}.txt", lo_dbm=lo_dbm))
     columns = runner.waveform(name)
     sideband = spectrum.tone(columns["time"], columns["vout"], F_RF, SETTLE, SETTLE + WINDOW)
     (runner.folder / f"{name}.txt").unlink()
@@ -394,6 +409,7 @@ def extract(runner):
     stage = stage_small_signal(runner)
     cores = [core_run(runner, stage, level) for level in IF_CORE_DBM]
     nominal = cores[0]
+    lo_cores = [core_run(runner, stage, IF_NOMINAL_DBM, level) for level in LO_LEVELS_DBM]
     low_code, high_code = LEAKAGE_CODES
     leakage = modelfit.leakage_map(low_code, leakage_run(runner, stage, low_code),
                                    high_code, leakage_run(runner, stage, high_code))
@@ -405,9 +421,11 @@ def extract(runner):
     if_admittance = 2 * nominal["if_current"] / nominal["if"]
     lo_admittance = nominal["lo_current"] / nominal["lo"]
 
-    # quad commutation from the third harmonic of the LO on the core output
-    lo_amplitude = abs(nominal["lo"])
-    switching = modelfit.switching_voltage(lo_amplitude, abs(nominal["third"]) / abs(nominal["sideband"]))
+    # quad commutation from the core's gain at two LO levels
+    lo_pin = abs(nominal["lo"])
+    low, high = lo_cores
+    switching = modelfit.switching_voltage(abs(low["lo"]), abs(low["sideband"]) / abs(low["if"]),
+                                           abs(high["lo"]), abs(high["sideband"]) / abs(high["if"]))
 
     # core conversion and its compression on the IF input
     core_levels = [(abs(run["if"]), modelfit.sine(abs(run["if"])), 1, abs(run["sideband"]) / abs(run["if"]))
@@ -430,12 +448,12 @@ def extract(runner):
         "lo_input_capacitance": max(lo_admittance.imag / omega_lo, 0.0),
         "lo_switching_voltage": switching,
         "lo_frequency": F_LO,
-        "lo_nominal_amplitude": lo_amplitude,
+        "lo_nominal_amplitude": lo_pin,
         "if_input_resistance": 1 / if_admittance.real,
         "if_input_capacitance": max(if_admittance.imag / omega_if, 0.0),
         "if_common_mode": nominal["if_common_mode"],
         "core_conversion_gain": gain,
-        "switching_fundamental": modelfit.switching_fundamental(lo_amplitude, switching),
+        "switching_fundamental": modelfit.switching_fundamental(lo_pin, switching),
         "if_linear_range": core_fit.limit,
         "if_limiter_smoothness": core_fit.smoothness,
         "offset_voltage": inphase / (2 * gain),
@@ -450,6 +468,10 @@ def extract(runner):
     notes = [f"stage input {stage['input_resistance']:.1f} ohm in series with {stage['input_capacitance'] * 1e15:.1f} fF",
              "core gain at the stage input: " + ", ".join(f"{level:g} dBm {core_gain:.4f}"
                                                           for level, (_, _, _, core_gain) in zip(IF_CORE_DBM, core_levels)),
+             "core gain at LO " + ", ".join(f"{level:g} dBm ({abs(run['lo']) * 1e3:.1f} mV at the pin) "
+                                            f"{abs(run['sideband']) / abs(run['if']):.4f}"
+                                            for level, run in zip(LO_LEVELS_DBM, lo_cores))
+             + f", switching voltage {switching * 1e3:.2f} mV",
              "stage gain into 100 ohm at each scale: "
              + ", ".join(f"{scale:g}: {run['gain']:.4f}" for scale, run in zip(STAGE_SCALES, stages)),
              f"core limiter set at IF amplitude {core_fit.scale * 1e3:.1f} mV, worst misfit {core_fit.error_db:.3f} dB",
@@ -481,20 +503,31 @@ def main():
                                                                 [output for _, output in sweep])
         model_gain = dict(sweep)[IF_NOMINAL_DBM] - IF_NOMINAL_DBM
         probe_dbm = round(input_p1db, 1)
-        transistors = [(IF_NOMINAL_DBM, chain_run(runner, IF_NOMINAL_DBM)), (probe_dbm, chain_run(runner, probe_dbm))]
+        transistors = [(IF_SMALL_DBM, chain_run(runner, IF_SMALL_DBM)), (IF_NOMINAL_DBM, chain_run(runner, IF_NOMINAL_DBM)),
+                       (probe_dbm, chain_run(runner, probe_dbm))]
         modelfit.write_sweep(folder / "transistor_points.csv", transistors)
+
+        # model against the transistors at the other LO levels, IF at its nominal level
+        lo_errors = {}
+        for index, level in enumerate(LO_LEVELS_DBM):
+            model_output = model_run(runner, osdi, vdd, IF_NOMINAL_DBM, len(SWEEP_DBM) + index, level)
+            lo_errors[level] = abs(model_output - chain_run(runner, IF_NOMINAL_DBM, level))
     except (BenchError, modelfit.FitError, spectrum.WaveformError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    chain_gain = transistors[0][1] - IF_NOMINAL_DBM
-    chain_probe_gain = transistors[1][1] - probe_dbm
+    small_gain = transistors[0][1] - IF_SMALL_DBM
+    chain_gain = transistors[1][1] - IF_NOMINAL_DBM
+    chain_probe_gain = transistors[2][1] - probe_dbm
     print(f"op1db_dbm = {output_p1db:.3f}")
     print(f"ip1db_dbm = {input_p1db:.3f}")
     print(f"model_gain_db = {model_gain:.3f}")
     print(f"transistor_gain_db = {chain_gain:.3f}")
     print(f"gain_error_db = {abs(model_gain - chain_gain):.3f}")
     print(f"transistor_compression_at_model_ip1db_db = {chain_gain - chain_probe_gain:.3f}")
+    print(f"transistor_drop_at_model_ip1db_db = {small_gain - chain_probe_gain:.3f}")
+    for level, error in lo_errors.items():
+        print(f"gain_error_lo_m{abs(level):g}_db = {error:.3f}")
     print(f"core_conversion_gain = {parameters['core_conversion_gain']:.4f}")
     print(f"stage_gain = {parameters['stage_gain']:.4f}")
     print(f"stage_output_limit_v = {parameters['stage_output_limit']:.4f}")

@@ -40,27 +40,29 @@ def switching_fundamental(amplitude, switching_voltage):
     return _harmonic(np.tanh(amplitude * np.sin(_phases()) / switching_voltage), 1)
 
 
-def switching_voltage(amplitude, third_over_first):
-    """Switching voltage whose tanh commutation gives the measured third over first harmonic.
+def switching_voltage(low_amplitude, low_gain, high_amplitude, high_gain):
+    """Switching voltage whose tanh commutation gives the core's gain change between two LO levels.
 
-    Hard switching gives 1/3 and softer switching less, so a ratio at or above 1/3 reads as
-    hard switching.
+    The gain follows the fundamental of the switching, so its ratio between the two levels
+    runs from 1 when hard switched to the amplitude ratio when the quad barely switches.
+    A ratio at or below 1 reads as hard switching.
     """
-    if amplitude <= 0:
-        raise FitError("the LO amplitude must be positive")
-    if not 0 < third_over_first:
-        raise FitError("the core output holds no third harmonic of the LO")
+    if not 0 < low_amplitude < high_amplitude:
+        raise FitError("the two LO amplitudes must be positive and in rising order")
+    if low_gain <= 0 or high_gain <= 0:
+        raise FitError("the core gains at the two LO levels must be positive")
+    target = high_gain / low_gain
 
     def ratio(voltage):
-        switching = np.tanh(amplitude * np.sin(_phases()) / voltage)
-        return abs(_harmonic(switching, 3)) / _harmonic(switching, 1)
+        return switching_fundamental(high_amplitude, voltage) / switching_fundamental(low_amplitude, voltage)
 
-    low, high = SWITCHING_SPAN[0] * amplitude, SWITCHING_SPAN[1] * amplitude
-    if ratio(low) <= third_over_first:
+    low, high = SWITCHING_SPAN[0] * low_amplitude, SWITCHING_SPAN[1] * high_amplitude
+    if ratio(low) >= target:
         return low
-    if ratio(high) >= third_over_first:
-        raise FitError(f"a third over first harmonic of {third_over_first:.4g} is softer than any switching")
-    return bisect_log(lambda voltage: ratio(voltage) > third_over_first, low, high)
+    if ratio(high) <= target:
+        raise FitError(f"a gain ratio of {target:.4g} over an amplitude ratio of "
+                       f"{high_amplitude / low_amplitude:.4g} is softer than any switching")
+    return bisect_log(lambda voltage: ratio(voltage) < target, low, high)
 
 
 def bisect_log(below, low, high):

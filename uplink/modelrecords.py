@@ -239,7 +239,7 @@ def band(spec, folder, osdi):
 # ----------------------------------------------------------------------------
 
 def search_die(runs, card, vdd, offset, f_lo, window):
-    """The tester's search on one die at the tester corner, and its nine measurements."""
+    """The tester's search on one die at the tester corner, and its measurements."""
     card_file = runs.card("tester_card", card, "tester card with the die's offset", offset_voltage=offset)
 
     def measure(code):

@@ -38,19 +38,20 @@ def projection(leakage, axis):
 
 
 def search(measure):
-    """Offset-binary successive approximation on the oriented DAC axis, nine measurements.
+    """Offset-binary successive approximation on the oriented DAC axis, eight measurements at most.
 
-    measure(code) returns the complex leakage phasor at a two's-complement code.
+    measure(code) returns the complex leakage phasor at a two's-complement code, and no
+    code is measured twice: the second bit's trial is always one of the axis codes.
     Returns the chosen code and the measured (code, phasor) pairs in order.
     """
     measured = {}
     trace = []
 
     def take(code):
-        value = measure(code)
-        measured[code] = value
-        trace.append((code, value))
-        return value
+        if code not in measured:
+            measured[code] = measure(code)
+            trace.append((code, measured[code]))
+        return measured[code]
 
     axis = take(16) - take(-16)
     if abs(axis) == 0:
@@ -62,10 +63,10 @@ def search(measure):
         if projection(take(trial - OFFSET), axis) < 0:
             offset_binary = trial
 
-    # ninth run: the one neighbour of the pair not measured yet
+    # last run: the neighbour of the pair not measured yet, if any
     low = min(offset_binary, CODES - 2)
-    missing = [candidate for candidate in (low, low + 1) if candidate - OFFSET not in measured]
-    take((missing[0] if missing else low + 1) - OFFSET)
+    for candidate in (low, low + 1):
+        take(candidate - OFFSET)
     best = min((low, low + 1), key=lambda candidate: abs(measured[candidate - OFFSET]))
     return best - OFFSET, trace
 
