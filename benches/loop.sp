@@ -32,8 +32,8 @@ vinject inject 0 dc 0 ac 1
 .control
 set num_threads=1
 op
-* the core's 1:1 copy stands for the reference
-let iref_ua = vib_core#branch * 1e6
+* the balun's 1:1 copy stands for the reference
+let iref_ua = vib_balun#branch * 1e6
 echo "loop_iref_ua = $&iref_ua"
 set iref = $&iref_ua
 

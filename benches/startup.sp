@@ -36,8 +36,8 @@ let stop = ramp + 5e-6
 let step = ramp / 200
 tran $&step $&stop 0 $&step
 let from = ramp + 4e-6
-meas tran i_core avg vm_core#branch from=$&from to=$&stop
-let iref_ua = i_core * 1e6
+meas tran i_ref avg vm_balun#branch from=$&from to=$&stop
+let iref_ua = i_ref * 1e6
 echo "iref_ua = $&iref_ua"
 .endc
 .end

@@ -59,7 +59,7 @@ Xloop   vdd vss en enb gate_out gate_in ngate vptat bias_gm_loop
 
 * output mirrors
 Xobalun ib_balun gate_out vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 1:1 with Xpdiode
-Xocore  ib_core  gate_out vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 1:1 with Xpdiode
+Xocore  ib_core  gate_out vdd   vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=32 ad=46.4 as=46.4 pd=320.58 ps=320.58 ; 4:1 with Xpdiode, 80 uA into the tail reference
 Xodac   ib_dac   gate_out vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 1:1 with Xpdiode
 Xooutp  ib_outp  gate_out vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 1:1 with Xpdiode
 Xooutn  ib_outn  gate_out vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 1:1 with Xpdiode

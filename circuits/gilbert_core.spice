@@ -23,18 +23,19 @@ Xifn dacn ifn tail tail sky130_fd_pr__nfet_01v8 w=400 l=1 nf=20
 
 * ---------------------------------------------------------------- tail mirror
 * gm/ID 18, L 0.5, 1.48 uA/um (gmid_nfet_01v8_tt), saturated with 0.18 V across it
-* Unit W 7, diode 2 units and tail 200 units for the 1:100 ratio
-Xtref nref ib   vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 mult=2 m=2
+* Unit W 7, reference 8 units at 80 uA and tail 200 units for the 1:25 ratio. A
+* 2-unit reference at 20 uA gave a ratio sigma of 2.8 % over 40 seeds.
+Xtref nref ib   vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 mult=8 m=8
 + ad=2.03 as=2.03 pd=14.58 ps=14.58
 Xtail tail ib   vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 mult=200 m=200
 + ad=2.03 as=2.03 pd=14.58 ps=14.58
 
-* The reference drain is held at the tail voltage by a 1:50 replica of one IF
+* The reference drain is held at the tail voltage by a 1:12.5 replica of one IF
 * device, gate at vcm_if. It shares the pair's p-well, whose tail lies within a
 * few mV of nref. At the tail's low drain voltage a plain diode would leave the
 * tail about 10 % short.
-Xtrep nrep vcm_if nref tail sky130_fd_pr__nfet_01v8 w=8 l=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xtrep nrep vcm_if nref tail sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4
++ ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * enable switch and gate clamp
 Xten  ib   en   nrep vss sky130_fd_pr__nfet_01v8 w=4 l=0.15

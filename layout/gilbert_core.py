@@ -19,9 +19,10 @@ from drawing import (BUS_PITCH, GAP, LAYER, ROW_GAP, Channel, Layout, centroids,
 DEVICES = {
     "if_unit":  ("nfet_01v8",         10.0,  1.0,  10,  8),   # Xifp, Xifn 4 x 100
     "if_dummy": ("nfet_01v8",         10.0,  1.0,   2,  4),   # shorted to tail
-    "trep":     ("nfet_01v8",          8.0,  1.0,   1,  1),   # Xtrep
+    "trep":     ("nfet_01v8",          8.0,  1.0,   4,  1),   # Xtrep
     "tail":     ("nfet_01v8",          7.0,  0.5,  50,  4),   # Xtail 200 x 7
-    "tref":     ("nfet_01v8",          7.0,  0.5,   2,  1),   # Xtref 2 x 7
+    "tref":     ("nfet_01v8",          7.0,  0.5,   8,  1),   # Xtref 8 x 7
+    "tdummy":   ("nfet_01v8",          7.0,  0.5,   2,  2),   # shorted to vss
     "ten":      ("nfet_01v8",          4.0,  0.15,  1,  1),   # Xten
     "toff":     ("nfet_01v8",          1.0,  0.15,  1,  1),   # Xtoff
     "invn":     ("nfet_01v8",          0.5,  0.15,  1,  1),   # Xinvn
@@ -118,22 +119,33 @@ def build():
     channels["bottom"].drop("en", inverter.gate("en", "top"), 4.0)
 
     # ---------------------------------------------------------------- tail mirror
-    # Two rows of 2 x 50 fingers, the 2-finger reference in the middle of the upper row
-    half = cell["tref"].width / 2 + GAP + cell["tail"].width / 2
+    # Two rows of 2 x 50 fingers. The 8-finger reference sits in the middle of the
+    # upper row between two dummies, so its fingers see the tail's own neighbours.
+    middle = cell["tref"].width / 2 + GAP + cell["tdummy"].width
+    half = middle + GAP + cell["tail"].width / 2
     span = (-half - cell["tail"].width / 2, half + cell["tail"].width / 2)
     lower_y = bottom + ROW_GAP + cell["tail"].height / 2
     upper_y = lower_y + cell["tail"].height + GAP
+    dummy = cell["tref"].width / 2 + GAP + cell["tdummy"].width / 2
     straps = {"vss": [], "tail": [], "ib": []}
-    for row_y, names in ((lower_y, ["tail", "tail"]), (upper_y, ["tail", "tref", "tail"])):
-        xs = [-half, half] if len(names) == 2 else [-half, 0.0, half]
+    for row_y, names, xs in ((lower_y, ["tail", "tail"], [-half, half]),
+                             (upper_y, ["tail", "tdummy", "tref", "tdummy", "tail"],
+                              [-half, -dummy, 0.0, dummy, half])):
         for name, x in zip(names, xs):
             device = layout.place(name, x, row_y)
+            if name == "tdummy":
+                device.strap("vss", "all", -3.3, -2.2, ring=True)
+                pads = [device.box(b) for b in device.cell.top]
+                ring = [device.box(b) for b in device.cell.ring]
+                layout.rect("m1", ring[0][0], pads[0][1], ring[1][2], pads[0][3], "vss")
+                continue
             vss = device.strap("vss", "even", -3.3, -2.2, ring=True, x0=span[0], x1=span[1])
             gate = device.gate("ib", "top", x0=span[0], x1=span[1])
             if name == "tail":
                 tail = device.strap("tail", "odd", -1.7, -0.6, x0=span[0], x1=span[1])
             else:
                 reference = device.strap("nref", "odd", 0.0, 1.1)
+                matched = {"Xtref": [device]}
         straps["vss"].append(vss)
         straps["tail"].append(tail)
         straps["ib"].append(gate)
@@ -277,7 +289,7 @@ def build():
         channels["load"].drop(QUAD[name][0], pins, stub)
     for side, net in ((-1, "lop"), (1, "lon")):
         channels["load"].drop("vb_quad", bias[net].terminal("top"), side * 10.0, "m1")
-    matched = dict(pair, **{f"X{name}": devices for name, devices in halves.items()})
+    matched.update(pair, **{f"X{name}": devices for name, devices in halves.items()})
 
     # ---------------------------------------------------------------- loads
     # Each load is two parallel strips, placed A B B A about the centre line.
