@@ -2,8 +2,8 @@
 # ----------------------------------------------------------------------------
 # cmloop.sh   Runs the IF common-mode loop deck on the netlist under test
 # ----------------------------------------------------------------------------
-# The deck instantiates the inner subcircuit bias_gm_open, which a plain deck
-# bench cannot bring in, so the netlist is included here.
+# The deck reads nets inside the bias block, so it runs on the netlist under
+# test included here rather than as a plain deck bench.
 set -e
 deck="$PWD/benches/cmloop.sp"
 cd "$SIGNOFF_DIR"

@@ -4,7 +4,7 @@
 * The loop is closed for DC through lbreak and opened for AC by cinject, so the
 * operating point is the running one. A regulator that is off or pinned reads a
 * small loop gain, so the operating point is checked as well as the crossover.
-* benches/cmloop.sh runs this deck on the netlist under test, which holds bias_gm_open.
+* benches/cmloop.sh runs this deck on the netlist under test, which holds bias_gm.
 
 .param c_if     = 1u
 .param r_if_mid = 1g
@@ -14,7 +14,7 @@ vsupply vdd 0 {vdd}
 ven     en  0 {vdd}
 
 * bias with the regulator's sense input brought out
-xbias vdd 0 en enb ib_balun ib_core ib_bleed ib_dac ib_outp ib_outn vptat pgate pgate sense vcm_if vb_lo vb_quad bias_gm_open
+xbias vdd 0 en enb ib_balun ib_core ib_bleed ib_dac ib_outp ib_outn vptat pgate pgate sense vcm_if vb_lo vb_quad bias_gm
 
 * loop break at the sense input
 * cinject is 1 uF, far above the sense gate. At 1 F its admittance at GHz swamped

@@ -4,7 +4,7 @@
 * The loop is closed for DC through lbreak and opened for AC by cinject, so the
 * operating point is the running one. A bias that sits at zero current would show
 * a tiny loop gain, so the reference is read at the same point and gates the figure.
-* benches/loop.sh runs this deck on the netlist under test, which holds bias_gm_open.
+* benches/loop.sh runs this deck on the netlist under test, which holds bias_gm.
 * The break lies between the block's own gate nets, so gate_out keeps the diode and
 * every output mirror gate and gate_in the copy device alone, as in the block.
 
@@ -13,7 +13,7 @@ vm_loop vdd vdd_loop 0
 ven     en 0 {vdd}
 venb    enb 0 0
 
-xbias vdd_loop 0 en enb ib_balun ib_core ib_bleed ib_dac ib_outp ib_outn vptat gate_out gate_in vcm_if vcm_if vb_lo vb_quad bias_gm_open
+xbias vdd_loop 0 en enb ib_balun ib_core ib_bleed ib_dac ib_outp ib_outn vptat gate_out gate_in vcm_if vcm_if vb_lo vb_quad bias_gm
 
 * mirror outputs into the levels of the blocks' own diodes
 vib_balun ib_balun 0 0.6

@@ -8,7 +8,7 @@ vsupply vdd 0 pwl(0 0 {ramp_s} {vdd})
 ren     vdd en 1k
 
 * bias and its loads
-xbias vdd 0 en enb ib_balun_b ib_core_b ib_bleed_b ib_dac_b ib_outp_b ib_outn_b vptat vcm_if vb_lo vb_quad bias_gm
+xbias vdd 0 en enb ib_balun_b ib_core_b ib_bleed_b ib_dac_b ib_outp_b ib_outn_b vptat pgate pgate vcm_if vcm_if vb_lo vb_quad bias_gm
 vm_balun ib_balun_b ib_balun 0
 vm_core  ib_core_b  ib_core  0
 vm_bleed ib_bleed   ib_bleed_b 0

@@ -41,14 +41,14 @@ Xsoff   kick     enb      vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 .ends bias_gm_loop
 
 * ============================================================================
-* Bias block, both loops open
+* Bias block
 * ============================================================================
 * The beta multiplier's two gate nets and the regulator's sense input are ports
 * of their own, so the loop and cmloop benches can break either loop at the
 * running operating point with each side keeping its own load. gate_out carries
-* the diode and every output mirror, gate_in the copy device alone. bias_gm
-* below joins both breaks and holds no devices.
-.subckt bias_gm_open vdd vss en enb ib_balun ib_core ib_bleed ib_dac ib_outp ib_outn vptat gate_out gate_in vcm_sense vcm_if vb_lo vb_quad
+* the diode and every output mirror, gate_in the copy device alone. The top
+* level joins both breaks through bias_gm_closed, which holds no devices.
+.subckt bias_gm vdd vss en enb ib_balun ib_core ib_bleed ib_dac ib_outp ib_outn vptat gate_out gate_in vcm_sense vcm_if vb_lo vb_quad
 
 * enable inverter
 Xinvp   enb      en       vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the enb port
@@ -122,11 +122,4 @@ Xnqen   qbot     en       vss   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 a
 * outputs also rest. The coupling capacitors then carry almost no charge at enable.
 Xpqoff  vb_quad  en       vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum
 Xcq     vb_quad  vss      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF, shunts the LO common mode
-.ends bias_gm_open
-
-* ============================================================================
-* Bias block
-* ============================================================================
-.subckt bias_gm vdd vss en enb ib_balun ib_core ib_bleed ib_dac ib_outp ib_outn vptat vcm_if vb_lo vb_quad
-Xopen   vdd vss en enb ib_balun ib_core ib_bleed ib_dac ib_outp ib_outn vptat pgate pgate vcm_if vcm_if vb_lo vb_quad bias_gm_open
 .ends bias_gm

@@ -1,10 +1,15 @@
 * ----------------------------------------------------------------------------
 * upconverter.spice   Top level of the up-converter macro
 * ----------------------------------------------------------------------------
+* bias block with both of its loops closed
+.subckt bias_gm_closed vdd vss en enb ib_balun ib_core ib_bleed ib_dac ib_outp ib_outn vptat vcm_if vb_lo vb_quad
+xbias  vdd vss en enb ib_balun ib_core ib_bleed ib_dac ib_outp ib_outn vptat pgate pgate vcm_if vcm_if vb_lo vb_quad bias_gm
+.ends bias_gm_closed
+
 .subckt upconverter vdd vss en code5 code4 code3 code2 code1 code0 lo ifp ifn outp outn
 
 * bias and LO
-xbias  vdd vss en enb ib_balun ib_core ib_bleed ib_dac ib_outp ib_outn vptat vcm_if vb_lo vb_quad bias_gm
+xbias  vdd vss en enb ib_balun ib_core ib_bleed ib_dac ib_outp ib_outn vptat vcm_if vb_lo vb_quad bias_gm_closed
 xbalun vdd vss en lo vb_lo ib_balun lop lon lo_balun
 
 * mixer and trim

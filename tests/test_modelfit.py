@@ -195,8 +195,8 @@ def test_split_macro_cuts_both_stage_inputs():
     text = modelbench.split_macro((ROOT / "circuits/upconverter.spice").read_text())
     assert "stage_inp outp output_stage" in text
     assert "stage_inn outn output_stage" in text
-    assert "core_outp core_outn stage_inp stage_inn" in text.splitlines()[
-        [line.startswith(".subckt") for line in text.splitlines()].index(True)]
+    header = [line for line in text.splitlines() if line.startswith(".subckt upconverter_split ")]
+    assert len(header) == 1 and header[0].endswith("core_outp core_outn stage_inp stage_inn")
 
 
 def test_split_macro_without_output_stages_fails():

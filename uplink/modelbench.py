@@ -67,7 +67,7 @@ def split_macro(text):
 
 def bias_and_stages():
     """Bias block and both output stages, the other bias outputs into fixed levels."""
-    return ["xbias vdd 0 en enb ib_balun ib_core ib_bleed ib_dac ib_outp ib_outn vptat vcm_if vb_lo vb_quad bias_gm",
+    return ["xbias vdd 0 en enb ib_balun ib_core ib_bleed ib_dac ib_outp ib_outn vptat vcm_if vb_lo vb_quad bias_gm_closed",
             "vib_balun ib_balun 0 0.6",
             "vib_core  ib_core  0 0.6",
             "vib_dac   ib_dac   0 0.6",
