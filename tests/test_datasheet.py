@@ -33,3 +33,21 @@ def test_bench_log_with_an_unparsed_figure_fails(tmp_path):
     path.write_text("op1db_dbm = -7.85\ngain_error_db = 0.0x1\n")
     with pytest.raises(datasheet.DatasheetError, match="not a number"):
         datasheet.printed(path)
+
+
+def test_source_offset_of_a_known_case():
+    # -40 dBc trimmed and a 43.5 ohm termination: (0.0316 - 0.0100) x 41.6 mV / 2
+    offset, pins = datasheet.largest_source_offset(-40.0, 43.5)
+    assert pins == pytest.approx(41.6e-3, rel=2e-3)
+    assert offset == pytest.approx(0.449e-3, rel=5e-3)
+
+
+def test_worse_residual_leaves_less_offset_in_both_orders():
+    better, _ = datasheet.largest_source_offset(-45.0, 50.0)
+    worse, _ = datasheet.largest_source_offset(-35.0, 50.0)
+    assert better > worse
+
+
+def test_residual_at_the_limit_leaves_no_offset():
+    with pytest.raises(datasheet.DatasheetError, match="no room"):
+        datasheet.largest_source_offset(-29.5, 50.0)

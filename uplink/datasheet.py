@@ -9,6 +9,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from uplink import stimulus
 from uplink.modelbench import BenchError, read_card
 
 SIGNOFF_FOLDER = Path("build/signoff/upconverter")
@@ -181,6 +182,38 @@ def trim_table(spec_folder, limits, run):
     return list_table(f"Parts of the trimmed leakage, {samples} dies a corner, {run}", header, rows, (14, 12, 12, 14, 14))
 
 
+def largest_source_offset(worst_dbc, termination_ohm, limit_dbc=-30.0, available_dbm=-20.0):
+    """Largest DC offset at the IF pins that keeps a trimmed die within the leakage limit.
+
+    An offset Vdc at the pins gives an LO tone of 2 Vdc / Vif against the sideband, where Vif is
+    the IF amplitude between the pins, and it adds in phase to the trimmed residual at worst.
+    Returns the offset and Vif, both in volts.
+    """
+    if termination_ohm <= 0:
+        raise DatasheetError("the IF termination must be positive")
+    pins = 2 * stimulus.if_amplitude(available_dbm) * termination_ohm / (termination_ohm + 50.0)
+    room = 10 ** (limit_dbc / 20) - 10 ** (worst_dbc / 20)
+    if room <= 0:
+        raise DatasheetError(f"the trimmed residual of {worst_dbc:.2f} dBc leaves no room for a source offset")
+    return room * pins / 2, pins
+
+
+def offset_table(spec_folder, limits, run):
+    """Largest offset of a DC-coupled IF source at each corner, from the run's trim and model cards."""
+    samples = next(spec["samples"] for spec in limits["spec"] if spec["name"] == "carrier_leakage")
+    rows = []
+    for corner in CORNERS:
+        worst = max(printed(spec_folder / "trim" / f"{corner}_sample_{sample}" / "command.log")["leakage_dbc"]
+                    for sample in range(1, samples + 1))
+        termination = read_card(spec_folder / "model" / corner / "model_card.spice")["if_input_resistance"]
+        offset, pins = largest_source_offset(worst, termination)
+        rows.append([corner, f"{worst:.2f} dBc", f"{termination:.1f} ohm", f"{pins * 1e3:.1f} mV",
+                     f"{offset * 1e3:.2f} mV", f"{2 * offset * 1e3:.2f} mV"])
+    header = ["Corner", "Trimmed leakage, worst", "IF termination a pin", "IF between the pins, peak",
+              "Offset at the pins for -30 dBc", "Offset in the source"]
+    return list_table(f"Largest offset of a DC-coupled IF source, {run}", header, rows, (14, 14, 12, 12, 14, 12))
+
+
 def faults_table(reports, run):
     rows = []
     for configuration, report in reports.items():
@@ -224,6 +257,7 @@ def main():
                                 characteristics(limits, signoff_table(folder / "spec" / "table.md"), folder / "spec", run)),
             "model": (f"model bench folders of the {run}", model_tables(folder / "spec", run)),
             "trim": (f"trim bench folders of the {run}", trim_table(folder / "spec", limits, run)),
+            "offset": (f"trim and model bench folders of the {run}", offset_table(folder / "spec", limits, run)),
             "faults": (f"sign-off reports of the {run}", faults_table(reports, run)),
         }
         text = fill(need(args.document).read_text(), blocks)
