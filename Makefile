@@ -8,7 +8,7 @@ CONFIGS := $(filter-out signoff/upconverter.toml %.limits.toml,$(wildcard signof
 CORNERS := tt ss ff
 BLOCKS  := bias_gm lo_balun gilbert_core offset_dac output_stage
 
-.PHONY: all headers model gds extract sizing sizing-check unit signoff test blocks record-dac-axis record-core-caps record-quad-headroom crossings area datasheet plots clean
+.PHONY: all headers model gds extract sizing sizing-check unit signoff test blocks record-dac-axis record-core-caps record-quad-headroom crossings area floorplan datasheet plots clean
 
 all: headers sizing-check model gds extract
 
@@ -74,6 +74,10 @@ test: all unit signoff
 # estimate of the whole macro's area, from the drawn core's packing
 area: gds
 	$(PYTHON) -m uplink.area build/gds/gilbert_core.gds
+
+# floorplan of the drawn blocks, and the top level's wires between them from it
+floorplan: gds
+	$(PYTHON) -m uplink.floorplan --write circuits/upconverter.spice
 
 # datasheet tables from the result folders of a finished run (not part of the test)
 datasheet:

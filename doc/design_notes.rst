@@ -222,6 +222,34 @@ Each failure below was met in block or whole-macro ngspice runs.
    The layout script's own spacing check took the net en as part of enb by a substring test and
    reported a false clash. Fix: nets are matched by whole name.
 
+5.7 Drawn loads 22 % above the schematic, LVS matched
+   Each load was drawn as two res_high_po_2p85 strips of l 2.22 in series, with two more end
+   contacts than the schematic's one strip of l 4.44. The kit's model reads 792.2 ohm against
+   648.9 ohm, and LVS, which adds strip lengths, matched. Fix: each load is two whole strips of
+   w 1.41 and l 4.43 in parallel (649.1 ohm), placed A B B A, and ``tests/test_resistors.py`` checks
+   every drawn resistor against its schematic device from the kit's model. The correct loads cost
+   the macro about 1.3 dB of gain (9.0 to 8.2 dB at tt, gain bench, extracted core).
+
+5.8 Split quad put 67 fF on each output
+   The first 2 x 4 quad brought the lower row's drains to buses below the array and up to the load
+   channel by trunks beside it, so outp and outn ran side by side in two channels and two trunk
+   pairs. Each output carried 67 fF against 35 fF before, 16 fF of it to the other output, and the
+   gain fell by a further 0.6 dB. Fix: the two halves in a column share their drain net, so each
+   lower drain goes up on its column's upper drain stub. With halves of four fingers, whose drain
+   stripes are all inner, each output carries 40 fF.
+
+5.9 First quad arrangement left 1.1 fF of LO on the output
+   The first arrangement was its own mirror image with lop and lon, and outp and outn, exchanged.
+   That matches lop to outp against lon to outn, but the leakage at an output is lop to outp against
+   lon to outp, which differed by 0.58 fF at each output in opposite senses. Fix: an arrangement
+   whose mirror image exchanges lop and lon, and dacp and dacn, so each LO line couples alike to each
+   output (0.064 fF apart) and dacp and dacn agree in total within 0.02 fF.
+
+5.10 Tail reference of two units
+   The 1:100 tail mirror had a 2-unit reference on an island of its own, and a 40-seed run gave a
+   ratio sigma of 2.8 %. Fix: the reference is 8 units at 80 uA from a 4:1 bias copy, between two
+   dummies in the tail row, for 1:25. The tail row with 20 samples reads 1.93 to 2.05 mA.
+
 6. Behavioural model
 ====================
 
@@ -252,3 +280,27 @@ stated, at ss and ff.
    from no run. Fix: it is solved from the ratio of the core output's tone at 3 fLO + fIF to the
    upper sideband, 0.149 at tt, which gives 0.56 of the LO amplitude. The gain does not move with
    it, because the core's gain is divided by the fundamental of the model's own switching function.
+
+6.4 Model gain moved five times too much with LO level
+   The switching voltage set from the tone at 3 fLO + fIF stood for the core output's roll-off, not
+   for switching, so at tt the model read 7.81, 9.01 and 9.69 dB at LO -13, -10 and -7 dBm against
+   8.74, 8.99 and 9.14 dB on the transistors. Fix: the switching voltage is solved from the core's
+   gain in two more core runs, at LO -13 and -7 dBm, and rows hold the model to the transistors at
+   both levels. At tt the model now errs by 0.13 and 0.05 dB there (model bench, schematic blocks
+   round the extracted core).
+
+7. Benches
+==========
+
+7.1 Conditional coupling capacitor broke the kit's parameters
+   The gain bench first placed the IF coupling capacitor inside an ngspice ``.if`` block on the
+   row's parameter. ngspice then lost the kit's own parameters (rrdl, cp1f and others) and stopped
+   with "Cannot compute substitute". Fix: a series capacitor and a series resistor in parallel on
+   each pin, whose values follow the parameter by expression (1 mohm when DC-coupled, 1 Tohm when
+   coupled).
+
+7.2 The bias loop bench lacked a mirror gate
+   The loop bench hung the output mirrors' gates on the driven side of its break, as copies typed
+   into the bench, and listed seven of the eight W 40 copies. Fix: the bias block brings both loop
+   gate nets out as pins, each with its own devices, and the bench breaks the loop between them on
+   the block's own netlist.
