@@ -19,9 +19,17 @@ Xmrep    rep   ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0
 * Common-source stage, 1.0 mA
 * ----------------------------------------------------------------------------
 
-* 1 pF coupling and 20 kohm bias from the replica
-Xcin     in    gcs   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-Xrbias   ib    gcs   vss  sky130_fd_pr__res_high_po w=0.35 l=20.5
+* 0.40 pF into 3.9 kohm, a high-pass near 80 MHz with the gate load, far
+* below the band and well above the 10 MHz IF that a duty error leaves between
+* the core outputs. Against the gate's own capacitance the smaller coupling
+* costs about 1.2 dB of gain in the band.
+Xcin     in    gcs   sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+Xrbias   ib    gcs   vss  sky130_fd_pr__res_high_po w=0.35 l=3
+
+* The replica gate is the bias resistor's far end. 3.2 pF holds it under the
+* resistor at the IF, where the diode's own 10 kohm would otherwise add in
+* series, and 20 uA charges it in about 100 ns at enable.
+Xcbyp    ib    vss   sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * 50 replica units, gain about +2.9 dB into the follower
 Xmcs     dcs   gcs   vss  vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=50 m=50
