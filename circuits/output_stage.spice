@@ -29,7 +29,7 @@ Xrbias   ib    gcs   vss  sky130_fd_pr__res_high_po w=0.35 l=3
 * The replica gate is the bias resistor's far end. 3.2 pF holds it under the
 * resistor at the IF, where the diode's own 10 kohm would otherwise add in
 * series, and 20 uA charges it in about 100 ns at enable.
-Xcbyp    ib    vss   sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+Xcbyp    ib    vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=4 m=4
 
 * 50 replica units, gain about +2.9 dB into the follower
 Xmcs     dcs   gcs   vss  vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=50 m=50
@@ -46,13 +46,9 @@ Xrload   sw    dcs   vss  sky130_fd_pr__res_high_po w=5.73 l=3.3
 
 * gm/ID 12, L 0.15, body tied to source in its own p-well
 Xmsf     vdd   dcs   src  src  sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=40 ad=81.2 as=81.2 pd=583.2 ps=583.2
-
-* well estimate, 30 x 12 um p-well in a 36 x 18 um deep n-well
-* The p-well junction is carried as its capacitance only. With the kit's pw2dn
-* diode on both output sides the whole-macro transient stops near 100 ns with a
-* vanishing timestep, though one side alone runs.
-Cwell_src src   vdd   120f ; p-well junction estimate, 360 um2 and 84 um of edge
-Xddnw    vss   vdd   sky130_fd_pr__model__parasitic__diode_ps2dn area=650 perim=108
+* The p-well junction and the deep n-well diode are not in this netlist. The
+* extraction carries the p-well to deep n-well capacitance, and Magic draws no
+* ps2dn diode outside a photodiode, so LVS could not match one.
 
 * 200 replica units
 Xmsink   src   ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=200 m=200

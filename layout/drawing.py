@@ -353,3 +353,27 @@ def write(layout):
     (x0, y0), (x1, y1) = layout.top.bounding_box()
     print(f"{output}: {x1 - x0:.1f} x {y1 - y0:.1f} um")
     return output
+
+
+# ----------------------------------------------------------------------------
+# Cells without metal1 terminals
+# ----------------------------------------------------------------------------
+class Plate:
+    """A generated device with no metal1 terminals, such as a MIM capacitor."""
+
+    def __init__(self, library, name, device_dir, prefix):
+        source = gdstk.read_gds(os.path.join(device_dir, name + ".gds"))
+        self.cell = source.top_level()[0]
+        self.cell.name = prefix + name
+        library.add(self.cell)
+        (self.x0, self.y0), (self.x1, self.y1) = self.cell.bounding_box()
+        self.width = self.x1 - self.x0
+        self.height = self.y1 - self.y0
+
+
+def load_cells(layout):
+    """Read every generated cell of a block, capacitors as plain cells."""
+    for name, (generator, *_) in layout.devices.items():
+        kind = Plate if generator.startswith("cap_") else Cell
+        layout.cells[name] = kind(layout.library, name, layout.device_dir, layout.prefix)
+    return layout.cells
