@@ -115,7 +115,11 @@ def short_fingers(layout, device, source, drain, gate):
 # Metal4 plates of the MIM capacitors
 # ----------------------------------------------------------------------------
 def plate_rise(layout, channel, net, x, plate_top, cell_top):
-    """Metal4 from a top plate past the bottom plate's edge, then metal3 to the channel."""
+    """Metal4 from a top plate past the bottom plate's edge, then metal3 to the channel.
+
+    The via lands 1.35 um clear of the bottom plate, because the MIM rules keep
+    unrelated metal3 that far from it.
+    """
     via_y = cell_top + 1.6
     layout.rect("m4", x - 0.3, plate_top - 0.3, x + 0.3, via_y + 0.3, net)
     layout.via("via3", x - 0.25, via_y - 0.25, x + 0.25, via_y + 0.25, net)
@@ -151,6 +155,8 @@ def build():
     top = rows[1] + height / 2
     caps_y = open_channel("caps", top + 1.2 + ROW_GAP)
     plates = []
+
+    # plates of each column joined across the gaps, bottom plates of both columns too
     for x in columns:
         for y in rows:
             layout.place("cbyp", x, y)
@@ -167,7 +173,7 @@ def build():
             plate_rise(layout, channels["caps"], "ib", x, top - 0.395, top)
         plate_drop(layout, channels["caps"], "vss", (plate[0] + plate[1]) / 2, top)
 
-    # coupling capacitor, top plate on in, bottom plate on gcs
+    # coupling capacitor, the in port on its top plate and gcs on its bottom plate
     cin_x = columns[1] + width / 2 + 2.0 + cell["cin"].width / 2
     cin_y = top - cell["cin"].height / 2
     layout.place("cin", cin_x, cin_y)
@@ -219,7 +225,7 @@ def build():
     channels["mirror"].drop("vss", switch.strap("vss", None, 0.8, 1.7, x1=x + 1.8), x + 1.5)
     channels["caps"].drop("en", switch.gate("en", "bottom"), x)
 
-    for x, net, outward in ((-cs_x - half - 2.6, "dcs", -1), (cs_x + half + 10.5, "ib", 1)):
+    for x, net in ((-cs_x - half - 2.6, "dcs"), (cs_x + half + 10.5, "ib")):
         clamp = layout.place("off", x, y)
         clamp.bridge("vss", "left")
         drain = clamp.strap(net, "odd", -0.17, 0.17, x1=x + 1.6)
@@ -237,7 +243,7 @@ def build():
     upper = [layout.place("sink", side * sink_x, y) for side in (-1, 1)]
     follower_y = open_channel("follower", y + cell["sink"].height / 2 + ROW_GAP + 0.6)
     for row, below, above in ((lower, "mirror", "sink"), (upper, "sink", "follower")):
-        for device, side in zip(row, (-1, 1)):
+        for device in row:
             gate, source, drains = short_fingers(layout, device, "vss", "src", "ib")
             for x in (device.x - device.cell.width / 4, device.x + device.cell.width / 4):
                 channels[below].drop("ib", gate, x)
@@ -285,7 +291,7 @@ def build():
     for strip in strips:
         ring = strip.strap("vss", None, -0.5, 0.5, x0=reach[0], x1=reach[1])
 
-    top_y = open_channel("top", outer[3] + ROW_GAP)
+    open_channel("top", outer[3] + ROW_GAP)
     for strip in strips:
         channels["follower"].drop("src", strip.terminal("bottom"), strip.x + 1.6, "m1")
         channels["top"].drop("out", strip.terminal("top"), strip.x, "m1")
@@ -312,7 +318,7 @@ def build():
         layout.label(net, "m4", (low + high) / 2, channels[name].bus_y(net))
     layout.label("in", "m4", (in_box[0] + in_box[2]) / 2, (in_box[1] + in_box[3]) / 2)
 
-    # centroids of the mirror devices, from their drawn fingers
+    # centroids of the mirror devices
     for name, devices in (("Xmsink", lower + upper), ("Xmcs", [cs_left, cs_right]), ("Xmrep", [replica])):
         xs = [d.x for d in devices]
         ys = [d.y for d in devices]
