@@ -47,8 +47,8 @@ Xrload   sw    dcs   vss  sky130_fd_pr__res_high_po w=5.73 l=3.3
 * gm/ID 12, L 0.15, body tied to source in its own p-well
 Xmsf     vdd   dcs   src  src  sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=40 ad=81.2 as=81.2 pd=583.2 ps=583.2
 * The p-well junction and the deep n-well diode are not in this netlist. The
-* extraction carries the p-well to deep n-well capacitance, and Magic draws no
-* ps2dn diode outside a photodiode, so LVS could not match one.
+* extraction carries the p-well to deep n-well capacitance, about 2.5 times low,
+* and Magic draws no ps2dn diode outside a photodiode, so LVS could not match one.
 
 * 200 replica units
 Xmsink   src   ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=200 m=200

@@ -331,7 +331,8 @@ def main():
     layout, well = build()
     write(layout)
 
-    # isolated p-well of the follower, for the junction estimate added at extraction
+    # Magic extracts the follower's p-well junction about 2.5 times low, so the
+    # well's net, area and edge are written out for an estimate of the rest.
     width, height = well[2] - well[0], well[3] - well[1]
     with open(os.path.join(BUILD, "output_stage_wells.txt"), "w") as handle:
         handle.write(f"src {width * height:.2f} {2 * (width + height):.2f}\n")
