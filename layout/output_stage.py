@@ -329,13 +329,10 @@ def build():
 def main():
     generate_devices("output_stage", DEVICES)
     layout, well = build()
-    write(layout)
 
-    # Magic extracts the follower's p-well junction about 2.5 times low, so the
-    # well's net, area and edge are written out for an estimate of the rest.
-    width, height = well[2] - well[0], well[3] - well[1]
-    with open(os.path.join(BUILD, "output_stage_wells.txt"), "w") as handle:
-        handle.write(f"src {width * height:.2f} {2 * (width + height):.2f}\n")
+    # Magic extracts the follower's p-well junction about 2.5 times low
+    layout.well("src", well)
+    write(layout)
 
 
 if __name__ == "__main__":
