@@ -57,7 +57,6 @@ DEVICES = {
 UPPER = ["x2", "s5", "s4", "s5", "s3", "s5", "s4", "s5", "s1",
          "s5", "s4", "s5", "s3", "s5", "s4", "s5", "s2", "s0"]
 LOWER = [UPPER[16 - m] if m != 8 else "x2" for m in range(17)] + ["sf"]
-LOWER[0], LOWER[16] = "s2", "x2"
 
 # ----------------------------------------------------------------------------
 # Rows of devices and their terminals
