@@ -276,6 +276,7 @@ def build():
     cell = layout.load()
     channels = []
     wells = []
+    centroids = {}
 
     # ---------------------------------------------------------------- current cell array
     unit = cell["unit"]
@@ -305,6 +306,9 @@ def build():
         for index, net in enumerate(nets):
             box, middle = pad(layout, device, 2 * index + 1, net, 0.15, 0.95)
             cells_channel.drop(net, box, middle)
+            fingers = 1 if index == len(nets) - 1 else 2
+            offset = -pitch / 2 if fingers == 1 else 0.0
+            centroids.setdefault(net, []).append((middle + offset, y, fingers))
         between = [device.box(b) for b in device.cell.stripes]
         for index in (4, 16, 28):
             middle = (between[index][0] + between[index][2]) / 2 + pitch / 2
@@ -330,7 +334,7 @@ def build():
     nmos_y = y + ROW_GAP + tallest / 2
     pmos_down = channel_nets(PMOS, "down")
     middle_channel = Channel(layout, nmos_y + tallest / 2 + ROW_GAP,
-                             levels(channel_nets(NMOS, "up")) + levels(pmos_down))
+                             levels(["dacp", "dacn"], channel_nets(NMOS, "up")) + levels(pmos_down))
     channels.append(middle_channel)
     row(layout, NMOS, nmos_y, switch_channel, middle_channel)
     y = middle_channel.y + middle_channel.height
@@ -400,6 +404,8 @@ def build():
     halves = list(row(layout, entries[:1], top_y, upper_channel, None, x0=x).values())
     for entry in entries[1:]:
         halves += list(row(layout, [entry], top_y, upper_channel, None, x0=halves[-1].right + GAP + 0.2).values())
+    for device, net in zip(halves, ("Xr1", "Xr2", "Xr2", "Xr1")):
+        centroids.setdefault(net, []).append((device.x, device.y, 1))
     box = (halves[0].left, halves[0].bottom, halves[-1].right, halves[-1].top)
     well = grow(box, 1.5)
     outer = grow(well, 1.6)
@@ -435,12 +441,24 @@ def build():
                 low, high = channel.span[keys[0]]
                 layout.label(net, "m4", (low + high) / 2, channel.y + 0.6 + 1.3 * keys[0][1])
                 break
-    return layout, wells
+    return layout, wells, centroids
 
 
 def main():
     generate_devices("offset_dac", DEVICES)
-    layout, wells = build()
+    layout, wells, centroids = build()
+    # centroid of each matched device from its drawn fingers, against the array's centre
+    middle = {}
+    for group in (["x2", "s0", "s1", "s2", "s3", "s4", "s5", "sf"], ["Xr1", "Xr2"]):
+        points = [point for name in group for point in centroids[name]]
+        total = sum(weight for _, _, weight in points)
+        middle = (sum(x * weight for x, _, weight in points) / total,
+                  sum(y * weight for _, y, weight in points) / total)
+        for name in group:
+            weight = sum(w for _, _, w in centroids[name])
+            x = sum(px * w for px, _, w in centroids[name]) / weight - middle[0]
+            y = sum(py * w for _, py, w in centroids[name]) / weight - middle[1]
+            print(f"centroid {name}: {weight} fingers at ({x:+.2f}, {y:+.2f}) um")
     write(layout)
     with open(os.path.join(BUILD, "offset_dac_wells.txt"), "w") as handle:
         for net, area, perimeter in wells:
