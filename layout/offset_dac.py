@@ -8,8 +8,8 @@ import sys
 
 import gdstk
 
-from drawing import (BUILD, GAP, LAYER, ROW_GAP, STUB, Channel, Layout, contact_ring,
-                     generate_devices, grow, snap, trunk, write)
+from drawing import (BUILD, GAP, LAYER, ROW_GAP, Channel, Layout, contact_ring,
+                     generate_devices, grow, trunk, write)
 
 # ----------------------------------------------------------------------------
 # Device sizes
@@ -353,7 +353,6 @@ def build():
     y = upper_channel.y + upper_channel.height
 
     # ---------------------------------------------------------------- followers
-    follower = cell["follower"]
     top_y = y + ROW_GAP + cell["rdiv"].height / 2
     followers = row(layout, FOLLOWERS, top_y, upper_channel, None, x0=-60.0, gap=2.0)
     start = max(device.right for device in followers.values()) + 2.0
