@@ -9,86 +9,75 @@
 * ----------------------------------------------------------------------------
 
 * termination, two 100 ohm strips in parallel
-Xrterm1  lo    vss   vss  sky130_fd_pr__res_high_po w=5.73 l=0.48
-Xrterm2  lo    vss   vss  sky130_fd_pr__res_high_po w=5.73 l=0.48
+Xrterm1  lo    vss   vss  sky130_fd_pr__res_high_po w=5.73 l=0.48 ; 100 ohm
+Xrterm2  lo    vss   vss  sky130_fd_pr__res_high_po w=5.73 l=0.48 ; 100 ohm
 
-* coupling 2 pF, AC ground 10.4 pF
-Xcin     lo    gp    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-Xcgnd    gn    vss   sky130_fd_pr__cap_mim_m3_1 w=72   l=72
+* coupling and AC ground
+Xcin     lo    gp    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF, 96 ohm at the LO
+Xcgnd    gn    vss   sky130_fd_pr__cap_mim_m3_1 w=72   l=72   ; 10.4 pF, holds gn within 2% of the drive
 
-* gate bias, 21.4 and 4.25 kohm
+* gate bias
 * The grounded gate's resistor sets its RC equal to the driven gate's, 44 ns with
 * 2 pF against 10.4 pF. A gate left behind at enable steers the tails to one side.
-Xrbp     vb_lo gp    vss  sky130_fd_pr__res_high_po w=0.35 l=20.5
-Xrbn     vb_lo gn    vss  sky130_fd_pr__res_high_po w=0.35 l=3.3
+Xrbp     vb_lo gp    vss  sky130_fd_pr__res_high_po w=0.35 l=20.5 ; 21.4 kohm
+Xrbn     vb_lo gn    vss  sky130_fd_pr__res_high_po w=0.35 l=3.3  ; 4.25 kohm, RC of Xrbp
 
 * ----------------------------------------------------------------------------
 * Splitter stage, 1.2 mA
 * ----------------------------------------------------------------------------
 
-* loads, 770 ohm
-Xr1p     vdd   an    vss  sky130_fd_pr__res_high_po w=2.85 l=5.8
-Xr1n     vdd   ap    vss  sky130_fd_pr__res_high_po w=2.85 l=5.8
+Xr1p     vdd   an    vss  sky130_fd_pr__res_high_po w=1.41 l=5.8 mult=2 m=2 ; 800 ohm, two strips for interleaving
+Xr1n     vdd   ap    vss  sky130_fd_pr__res_high_po w=1.41 l=5.8 mult=2 m=2 ; as Xr1p
 
-Xm1      an    gp    t1   t1   sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=8  ad=17.4 as=17.4 pd=124.64 ps=124.64
-Xm2      ap    gn    t1   t1   sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=8  ad=17.4 as=17.4 pd=124.64 ps=124.64
+Xm1      an    gp    t1   t1   sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=8 ad=17.4 as=17.4 pd=124.64 ps=124.64 ; gain at the LO, offset is coupled out
+Xm2      ap    gn    t1   t1   sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=8 ad=17.4 as=17.4 pd=124.64 ps=124.64 ; as Xm1
 
 * ----------------------------------------------------------------------------
 * Limiting stage, 2.0 mA
 * ----------------------------------------------------------------------------
 
-* The splitter's outputs drive this pair directly. Its input is nearly balanced and
-* large enough to switch the tail fully, so its own tail moves only at twice the LO
-* rate and the splitter's imbalance and common mode do not reach lop and lon.
+* input coupling
+* Both limiter gates are biased from acm, the splitter's output common mode taken
+* between two matched strips. The splitter's offset then stays out of the limiter,
+* and the limiter's tail keeps the headroom it had when the stages were DC-coupled.
+Xclp     ap    bp    sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF, three times the limiter gate
+Xcln     an    bn    sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; as Xclp
+Xrsp     ap    acm   vss  sky130_fd_pr__res_high_po w=0.35 l=20.5 ; 21.4 kohm, 3% of the splitter gain
+Xrsn     an    acm   vss  sky130_fd_pr__res_high_po w=0.35 l=20.5 ; as Xrsp
+Xrgp     acm   bp    vss  sky130_fd_pr__res_high_po w=0.35 l=20.5 ; 26 ns with Xclp and the gate
+Xrgn     acm   bn    vss  sky130_fd_pr__res_high_po w=0.35 l=20.5 ; as Xrgp
 
-* loads, 280 ohm
-* At 340 ohm the swing reached 0.59 to 0.68 V and the quad sources rippled 130 mV at
-* twice the LO rate, which the output stages must carry. 280 ohm keeps 0.49 V at ss.
-Xr2p     vdd   dn    vss  sky130_fd_pr__res_high_po w=5.73 l=3.4
-Xr2n     vdd   dp    vss  sky130_fd_pr__res_high_po w=5.73 l=3.4
+* loads
+Xr2p     vdd   dn    vss  sky130_fd_pr__res_high_po w=2.85 l=4.4 mult=2 m=2 ; 320 ohm, 0.54 V of swing at every corner
+Xr2n     vdd   dp    vss  sky130_fd_pr__res_high_po w=2.85 l=4.4 mult=2 m=2 ; as Xr2p
 
-Xm3      dn    ap    t2   t2   sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96
-Xm4      dp    an    t2   t2   sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96
+* The limiter's own offset against its input amplitude sets the LO duty error, so
+* the devices are four times the area they were at L 0.15 (sigma about 0.9 mV).
+Xm3      dn    bp    t2   t2   sky130_fd_pr__nfet_01v8 w=120 l=0.3 nf=12 ad=34.8 as=34.8 pd=246.96 ps=246.96 ; 36 um2 for offset
+Xm4      dp    bn    t2   t2   sky130_fd_pr__nfet_01v8 w=120 l=0.3 nf=12 ad=34.8 as=34.8 pd=246.96 ps=246.96 ; as Xm3
 
-* output coupling to the quad gates, 2 pF each
-Xcop     dp    lop   sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-Xcon     dn    lon   sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-
-* ----------------------------------------------------------------------------
-* Wells
-* ----------------------------------------------------------------------------
-
-* Each pair sits in its own p-well tied to its tail, both in one deep n-well.
-* Without them the body effect adds about 0.1 V to VGS and pushes the tails into triode.
-* The p-well junctions are carried as capacitance only, because the kit's pw2dn
-* diode stalls ngspice's transient with a vanishing timestep.
-Cwell_t1 t1    vdd   60f ; p-well junction estimate, 14 x 10 um
-Cwell_t2 t2    vdd   60f ; p-well junction estimate, 14 x 10 um
-Xddnw    vss   vdd   sky130_fd_pr__model__parasitic__diode_ps2dn area=720 perim=116
+* output coupling to the quad gates
+Xcop     dp    lop   sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF, four times the quad gate load
+Xcon     dn    lon   sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; as Xcop
 
 * ----------------------------------------------------------------------------
 * Tail mirror, 20 uA to 1.2 and 2.0 mA
 * ----------------------------------------------------------------------------
 
 * Unit W 2, L 0.5 at 10 uA/um. The small units keep the tail capacitance near
-* 0.1 pF, so the splitter's tail stays put at the LO rate.
-Xmdiode  ib    ib    vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xmtail1  t1    ib    vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=60 m=60
-Xmtail2  t2    ib    vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=100 m=100
+* 0.1 pF, so the splitter's tail stays put at the LO rate. Each pair sits in its
+* own p-well tied to its tail, both over one deep n-well on vdd, because the body
+* effect would add about 0.1 V to VGS and push the tails into triode.
+Xmdiode  ib    ib    vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one unit
+Xmtail1  t1    ib    vss  vss  sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=60 ad=34.8 as=34.8 pd=274.8 ps=274.8 ; 60 units
+Xmtail2  t2    ib    vss  vss  sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=100 ad=58 as=58 pd=458 ps=458 ; 100 units
 
 * ----------------------------------------------------------------------------
 * Enable
 * ----------------------------------------------------------------------------
 
-* minimum inverter
-Xmenp    enb   en    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmenn    enb   en    vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* mirror gate pull-down
-Xmoff    ib    enb   vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire estimates
-Cwire_ap ap    vss   15f
-Cwire_an an    vss   15f
+Xmenp    enb   en    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter
+Xmenn    enb   en    vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum inverter
+Xmoff    ib    enb   vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror gate pull-down
 
 .ends lo_balun
