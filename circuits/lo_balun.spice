@@ -8,12 +8,13 @@
 * LO input
 * ----------------------------------------------------------------------------
 
-* termination, two 100 ohm strips in parallel
-Xrterm1  lo    vss   vss  sky130_fd_pr__res_high_po w=5.73 l=0.48 ; 100 ohm
-Xrterm2  lo    vss   vss  sky130_fd_pr__res_high_po w=5.73 l=0.48 ; 100 ohm
+* termination
+* Four 200 ohm strips, because a strip of l 0.48 is under the kit's rule for
+* the width of its resistor marker.
+Xrterm   lo    vss   vss  sky130_fd_pr__res_high_po w=5.73 l=2.24 mult=4 m=4 ; 50 ohm
 
 * coupling and AC ground
-Xcin     lo    gp    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF, 96 ohm at the LO
+Xcin     gp    lo    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF, 96 ohm at the LO
 Xcgnd    gn    vss   sky130_fd_pr__cap_mim_m3_1 w=72   l=72   ; 10.4 pF, holds gn within 2% of the drive
 
 * gate bias
@@ -40,16 +41,16 @@ Xm2      ap    gn    t1   t1   sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=8 ad=17.4 
 * Both limiter gates are biased from acm, the splitter's output common mode taken
 * between two matched strips. The splitter's offset then stays out of the limiter,
 * and the limiter's tail keeps the headroom it had when the stages were DC-coupled.
-Xclp     ap    bp    sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF, three times the limiter gate
-Xcln     an    bn    sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; as Xclp
+Xclp     bp    ap    sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF, three times the limiter gate
+Xcln     bn    an    sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; as Xclp
 Xrsp     ap    acm   vss  sky130_fd_pr__res_high_po w=0.35 l=20.5 ; 21.4 kohm, 3% of the splitter gain
 Xrsn     an    acm   vss  sky130_fd_pr__res_high_po w=0.35 l=20.5 ; as Xrsp
 Xrgp     acm   bp    vss  sky130_fd_pr__res_high_po w=0.35 l=20.5 ; 26 ns with Xclp and the gate
 Xrgn     acm   bn    vss  sky130_fd_pr__res_high_po w=0.35 l=20.5 ; as Xrgp
 
 * loads
-Xr2p     vdd   dn    vss  sky130_fd_pr__res_high_po w=2.85 l=4.4 mult=2 m=2 ; 320 ohm, 0.54 V of swing at every corner
-Xr2n     vdd   dp    vss  sky130_fd_pr__res_high_po w=2.85 l=4.4 mult=2 m=2 ; as Xr2p
+Xr2p     vdd   dn    vss  sky130_fd_pr__res_high_po w=2.85 l=5.6 mult=2 m=2 ; 390 ohm, 0.49 V of swing at ss when drawn
+Xr2n     vdd   dp    vss  sky130_fd_pr__res_high_po w=2.85 l=5.6 mult=2 m=2 ; as Xr2p
 
 * The limiter's own offset against its input amplitude sets the LO duty error, so
 * the devices are four times the area they were at L 0.15 (sigma about 0.9 mV).
@@ -57,8 +58,8 @@ Xm3      dn    bp    t2   t2   sky130_fd_pr__nfet_01v8 w=120 l=0.3 nf=12 ad=34.8
 Xm4      dp    bn    t2   t2   sky130_fd_pr__nfet_01v8 w=120 l=0.3 nf=12 ad=34.8 as=34.8 pd=246.96 ps=246.96 ; as Xm3
 
 * output coupling to the quad gates
-Xcop     dp    lop   sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF, four times the quad gate load
-Xcon     dn    lon   sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; as Xcop
+Xcop     lop   dp    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF, four times the quad gate load
+Xcon     lon   dn    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; as Xcop
 
 * ----------------------------------------------------------------------------
 * Tail mirror, 20 uA to 1.2 and 2.0 mA

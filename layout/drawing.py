@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # drawing.py   Kit device placement and wiring shared by block layouts
 # ----------------------------------------------------------------------------
+import math
 import os
 import subprocess
 
@@ -353,3 +354,66 @@ def write(layout):
     (x0, y0), (x1, y1) = layout.top.bounding_box()
     print(f"{output}: {x1 - x0:.1f} x {y1 - y0:.1f} um")
     return output
+
+
+# ----------------------------------------------------------------------------
+# MIM capacitors, isolated wells and via stacks
+# ----------------------------------------------------------------------------
+class Capacitor:
+    """A placed MIM capacitor with its metal4 top plate, metal3 bottom plate
+    and the metal4 strip that contacts the bottom plate along one edge.
+
+    mirror flips the cell left to right, so the strip lies on the left.
+    """
+
+    def __init__(self, layout, name, x, y, top, bottom, mirror=False):
+        cells = layout.__dict__.setdefault("plates", {})
+        if name not in cells:
+            source = gdstk.read_gds(os.path.join(layout.device_dir, name + ".gds"))
+            cell = source.top_level()[0]
+            cell.name = layout.prefix + name
+            layout.library.add(cell)
+            cells[name] = cell
+        cell = cells[name]
+        boxes = {}
+        for polygon in cell.get_polygons():
+            boxes.setdefault((polygon.layer, polygon.datatype), []).append(polygon.bounding_box())
+        metal4 = sorted(boxes[LAYER["m4"]], key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
+        x, y = snap(x), snap(y)
+        sign = -1 if mirror else 1
+
+        def place(b):
+            xs = sorted((x + sign * b[0][0], x + sign * b[1][0]))
+            return (xs[0], y + b[0][1], xs[1], y + b[1][1])
+
+        self.top, self.strip = place(metal4[-1]), place(metal4[0])
+        self.bottom = place(boxes[LAYER["m3"]][0])
+        self.capm = place(boxes[(89, 44)][0])
+        if mirror:
+            layout.top.add(gdstk.Reference(cell, (x, y), rotation=math.pi, x_reflection=True))
+        else:
+            layout.top.add(gdstk.Reference(cell, (x, y)))
+        layout.shapes["m4"] += [(top, self.top), (bottom, self.strip)]
+        layout.shapes["m3"].append((bottom, self.bottom))
+        self.left, self.bottom_y, self.right, self.top_y = self.bottom
+
+
+def isolated_well(layout, well):
+    """Deep n-well under a p-well box, with the n-well ring and its vdd taps."""
+    outer = grow(well, 1.6)
+    deep = grow(well, 1.2)
+    layout.top.add(gdstk.rectangle(deep[:2], deep[2:], *LAYER["dnwell"]))
+    for box in ((outer[0], outer[1], outer[2], well[1]), (outer[0], well[3], outer[2], outer[3]),
+                (outer[0], well[1], well[0], well[3]), (well[2], well[1], outer[2], well[3])):
+        layout.top.add(gdstk.rectangle(box[:2], box[2:], *LAYER["nwell"]))
+    contact_ring(layout, "vdd", grow(well, 1.05), grow(well, 0.55))
+    return outer
+
+
+def stack(layout, net, box, low="m1", high="m4"):
+    """Vias from one metal up to another over a box."""
+    order = ["m1", "m2", "m3", "m4"]
+    for lower in order[order.index(low):order.index(high)]:
+        kind = "via" + str(order.index(lower) + 1)
+        layout.via(kind, *box, net)
+    return box
