@@ -15,7 +15,7 @@ Xrterm   lo    vss   vss  sky130_fd_pr__res_high_po w=5.73 l=2.24 mult=4 m=4 ; 5
 
 * coupling and AC ground
 Xcin     gp    lo    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF, 96 ohm at the LO
-Xcgnd    gn    vss   sky130_fd_pr__cap_mim_m3_1 w=72   l=72   ; 10.4 pF, holds gn within 2% of the drive
+Xcgnd    gn    vss   sky130_fd_pr__cap_mim_m3_1 w=72   l=72   ; 10.4 pF, 18 ohm at the LO
 
 * gate bias
 * The grounded gate's resistor sets its RC equal to the driven gate's, 44 ns with
@@ -43,9 +43,9 @@ Xm2      ap    gn    t1   t1   sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=8 ad=17.4 
 * and the limiter's tail keeps the headroom it had when the stages were DC-coupled.
 Xclp     bp    ap    sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF, three times the limiter gate
 Xcln     bn    an    sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; as Xclp
-Xrsp     ap    acm   vss  sky130_fd_pr__res_high_po w=0.35 l=20.5 ; 21.4 kohm, 3% of the splitter gain
+Xrsp     ap    acm   vss  sky130_fd_pr__res_high_po w=0.35 l=20.5 ; 21.4 kohm, 4% of the splitter gain
 Xrsn     an    acm   vss  sky130_fd_pr__res_high_po w=0.35 l=20.5 ; as Xrsp
-Xrgp     acm   bp    vss  sky130_fd_pr__res_high_po w=0.35 l=20.5 ; 26 ns with Xclp and the gate
+Xrgp     acm   bp    vss  sky130_fd_pr__res_high_po w=0.35 l=20.5 ; 29 ns with Xclp and the gate
 Xrgn     acm   bn    vss  sky130_fd_pr__res_high_po w=0.35 l=20.5 ; as Xrgp
 
 * loads
@@ -67,7 +67,7 @@ Xcon     lon   dn    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; as Xcop
 
 * Unit W 2, L 0.5 at 10 uA/um. The small units keep the tail capacitance near
 * 0.1 pF, so the splitter's tail stays put at the LO rate. Each pair sits in its
-* own p-well tied to its tail, both over one deep n-well on vdd, because the body
+* own p-well tied to its tail, over its own deep n-well on vdd, because the body
 * effect would add about 0.1 V to VGS and push the tails into triode.
 Xmdiode  ib    ib    vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one unit
 Xmtail1  t1    ib    vss  vss  sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=60 ad=34.8 as=34.8 pd=274.8 ps=274.8 ; 60 units

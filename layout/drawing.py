@@ -357,7 +357,7 @@ def write(layout):
 
 
 # ----------------------------------------------------------------------------
-# MIM capacitors, isolated wells and via stacks
+# MIM capacitors and isolated wells
 # ----------------------------------------------------------------------------
 class Capacitor:
     """A placed MIM capacitor with its metal4 top plate, metal3 bottom plate
@@ -409,11 +409,3 @@ def isolated_well(layout, well):
     contact_ring(layout, "vdd", grow(well, 1.05), grow(well, 0.55))
     return outer
 
-
-def stack(layout, net, box, low="m1", high="m4"):
-    """Vias from one metal up to another over a box."""
-    order = ["m1", "m2", "m3", "m4"]
-    for lower in order[order.index(low):order.index(high)]:
-        kind = "via" + str(order.index(lower) + 1)
-        layout.via(kind, *box, net)
-    return box

@@ -6,7 +6,7 @@ import os
 import sys
 
 from drawing import (BUILD, GAP, ROW_GAP, Capacitor, Cell, Channel, Layout, generate_devices,
-                     isolated_well, spread, stack, trunk, write)
+                     isolated_well, spread, trunk, write)
 
 # ----------------------------------------------------------------------------
 # Device sizes
@@ -285,10 +285,8 @@ def build():
     # Xcop on the left and Xcon mirrored on the right, bottom plates inward
     cap_y = load_top + ROW_GAP + 1.0 + 31.9 / 2
     half = 33.36 / 2 + 1.0
-    output = {}
     for side, top, bottom in ((-1, "lop", "dp"), (1, "lon", "dn")):
         cap = Capacitor(layout, "cbig", side * half, cap_y, top, bottom, mirror=side > 0)
-        output[top] = cap
         plate_stub(layout, channels["load"], bottom, cap, side * 2.0, "bottom")
         edge = cap.top[0] if side < 0 else cap.top[2]
         layout.rect("m4", edge + side * 2.0, cap_y - 1.0, edge - side * 1.0, cap_y + 1.0, top)
@@ -325,7 +323,6 @@ def build():
     for strip in (gate_bias, ground_bias):
         ring = strip.strap("vss", None, -0.5, 0.5)
         channel.drop("vss", ring, strip.x - 1.0 if strip is gate_bias else strip.x + 1.0)
-    record("Xrterm", terms[0])
 
     cap_y = input_top + ROW_GAP + 2.5 + 31.9 / 2
     x = right - 1.0 - 33.36 / 2
