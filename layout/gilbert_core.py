@@ -6,7 +6,7 @@ import sys
 
 import gdstk
 
-from drawing import (BUS_PITCH, GAP, LAYER, ROW_GAP, Channel, Layout, centroids, contact_ring,
+from drawing import (GAP, LAYER, ROW_GAP, Channel, Layout, centroids, contact_ring,
                      generate_devices, grow, spread, trunk, write)
 
 # ----------------------------------------------------------------------------

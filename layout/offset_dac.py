@@ -3,12 +3,11 @@
 # offset_dac.py   Layout of the offset trim DAC
 # ----------------------------------------------------------------------------
 import math
-import os
 import sys
 
 import gdstk
 
-from drawing import (BUILD, GAP, LAYER, ROW_GAP, Channel, Layout, contact_ring,
+from drawing import (GAP, LAYER, ROW_GAP, Channel, Layout, contact_ring,
                      generate_devices, grow, trunk, write)
 
 # ----------------------------------------------------------------------------
@@ -275,7 +274,7 @@ def build():
     layout = Layout("offset_dac", DEVICES, "od_")
     cell = layout.load()
     channels = []
-    wells = []
+
     centroids = {}
 
     # ---------------------------------------------------------------- current cell array
@@ -396,7 +395,6 @@ def build():
 
     # ---------------------------------------------------------------- replica pair over deep n-well
     # A B B A, each device in two halves
-    replica = cell["replica"]
     entries = [("Xr%d" % (1 if net == "gp" else 2), "replica",
                 {"d": ("d1" if net == "gp" else "d2", "down"), "gb": (net, "down"), "s": ("rtail", "down")})
                for net in ("gp", "gn", "gn", "gp")]
@@ -415,7 +413,7 @@ def build():
     contact_ring(layout, "vdd", grow(well, 1.05), grow(well, 0.55))
     upper_channel.drop("vdd", (well[0] - 1.05, well[1] - 1.05, well[0] - 0.55, well[1] - 0.55),
                        well[0] - 0.8, "m1")
-    wells.append(("rtail", (well[2] - well[0]) * (well[3] - well[1]), 2 * (well[2] - well[0] + well[3] - well[1])))
+    layout.well("rtail", well)
 
     # ---------------------------------------------------------------- trunks, buses and ports
     spans = [low for channel in channels for (low, _) in channel.span.values()]
@@ -440,12 +438,12 @@ def build():
                 low, high = channel.span[keys[0]]
                 layout.label(net, "m4", (low + high) / 2, channel.y + 0.6 + 1.3 * keys[0][1])
                 break
-    return layout, wells, centroids
+    return layout, centroids
 
 
 def main():
     generate_devices("offset_dac", DEVICES)
-    layout, wells, centroids = build()
+    layout, centroids = build()
     # centroid of each matched device from its drawn fingers, against the array's centre
     middle = {}
     for group in (["x2", "s0", "s1", "s2", "s3", "s4", "s5", "sf"], ["Xr1", "Xr2"]):
@@ -459,9 +457,6 @@ def main():
             y = sum(py * w for _, py, w in centroids[name]) / weight - middle[1]
             print(f"centroid {name}: {weight} fingers at ({x:+.2f}, {y:+.2f}) um")
     write(layout)
-    with open(os.path.join(BUILD, "offset_dac_wells.txt"), "w") as handle:
-        for net, area, perimeter in wells:
-            handle.write(f"{net} {area:.1f} {perimeter:.1f}\n")
 
 
 if __name__ == "__main__":

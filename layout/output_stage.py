@@ -2,12 +2,11 @@
 # ----------------------------------------------------------------------------
 # output_stage.py   Layout of one output buffer side
 # ----------------------------------------------------------------------------
-import os
 import sys
 
 import gdstk
 
-from drawing import (BUILD, BUS, LAYER, ROW_GAP, STUB, Channel, Layout, contact_ring,
+from drawing import (BUS, LAYER, ROW_GAP, STUB, Channel, Layout, contact_ring,
                      generate_devices, grow, load_cells, trunk, write)
 
 # ----------------------------------------------------------------------------
