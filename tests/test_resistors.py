@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DRAWN = sorted(path.stem for path in (ROOT / "layout").glob("*.py") if path.stem != "drawing")
 
 SCHEMATIC = """.subckt block a b c vss
-Xr1 a b vss sky130_fd_pr__res_high_po w=2.85 l=4.44
+Xr1 a b vss sky130_fd_pr__res_high_po w=2.85 l=4.44 ; 649 ohm
 Xr2 b c vss sky130_fd_pr__res_high_po w=5.73 l=2.24 mult=4 m=4
 .ends block
 """

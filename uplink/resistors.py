@@ -21,7 +21,7 @@ def resistors(text, cell):
     found = []
     inside = False
     for line_number, line in logical_lines(text):
-        words = line.split()
+        words = line.split(";")[0].split()
         if not words or words[0].startswith("*"):
             continue
         if words[0].lower() == ".subckt":
@@ -101,6 +101,16 @@ def equivalent(network, a, b):
     return float(np.linalg.solve(matrix, drive)[index[a]])
 
 
+def groups(network):
+    """Nets of each connected group of resistors."""
+    found = []
+    for _, a, b, _ in network:
+        joined = [group for group in found if a in group or b in group]
+        merged = {a, b}.union(*joined)
+        found = [group for group in found if group not in joined] + [merged]
+    return found
+
+
 def network(devices, values):
     return [(name, a, b, values[(model, width, length)] / copies)
             for name, a, b, model, width, length, copies in devices]
@@ -112,8 +122,15 @@ def compare(schematic_text, extracted_text, cell, folder):
     wanted = resistors(schematic_text, cell)
     values = kit_values(drawn + wanted, folder)
     drawn_network, wanted_network = network(drawn, values), network(wanted, values)
+    # A chain's inner nets get other names in the extraction, so each group of
+    # schematic resistors is compared between the nets that the extraction shares.
+    shared = set(extracted_text.split())
+    pairs = set()
+    for group in groups(wanted_network):
+        anchors = sorted(net for net in group if net in shared)
+        pairs.update((a, b) for index, a in enumerate(anchors) for b in anchors[index + 1:])
     rows = []
-    for pair in sorted({tuple(sorted((a, b))) for _, a, b, *_ in wanted}):
+    for pair in sorted(pairs):
         target = equivalent(wanted_network, *pair)
         actual = equivalent(drawn_network, *pair)
         rows.append((pair, target, actual, actual / target - 1))
