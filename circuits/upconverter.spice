@@ -23,25 +23,30 @@ xoutn  vdd vss en enb ib_outn core_outn outn output_stage
 * ----------------------------------------------------------------------------
 * Wires between the blocks
 * ----------------------------------------------------------------------------
-* No top level is drawn yet, so the nets between blocks carry estimates. Mirror
-* nets get equal values, because their difference is leakage.
-Cwire_lo    lo        vss 40f
-Cwire_vblo  vb_lo     vss 20f
-Cwire_lop   lop       vss 5f
-Cwire_lon   lon       vss 5f
-Cwire_dacp  dacp      vss 5f
-Cwire_dacn  dacn      vss 5f
-Cwire_coutp core_outp vss 30f
-Cwire_coutn core_outn vss 30f
-Cwire_outp  outp      vss 40f
-Cwire_outn  outn      vss 40f
-Cwire_balun ib_balun  vss 20f
-Cwire_core  ib_core   vss 20f
-Cwire_bleed ib_bleed  vss 20f
-Cwire_dac   ib_dac    vss 20f
-Cwire_ioutp ib_outp   vss 30f
-Cwire_ioutn ib_outn   vss 30f
-Cwire_cm    vcm_if    vss 40f
-Cwire_quad  vb_quad   vss 40f
+* No top level is drawn yet, so the nets between blocks carry estimates from the
+* floorplan's port-to-port lengths. Mirror nets get equal values, because their
+* difference is leakage.
+* begin generated wires
+* Written by uplink/floorplan.py (make floorplan) from the drawn blocks; do not edit.
+Cwire_lo        lo        vss 7.1f ; 89 um
+Cwire_vb_lo     vb_lo     vss 16.9f ; 212 um
+Cwire_ib_balun  ib_balun  vss 27.5f ; 344 um
+Cwire_lop       lop       vss 15.2f ; 189 um
+Cwire_lon       lon       vss 15.2f ; 189 um
+Cwire_dacp      dacp      vss 10.9f ; 136 um
+Cwire_dacn      dacn      vss 10.9f ; 136 um
+Cwire_core_outp core_outp vss 7.8f ; 97 um
+Cwire_core_outn core_outn vss 7.8f ; 97 um
+Cwire_outp      outp      vss 3.3f ; 41 um
+Cwire_outn      outn      vss 3.3f ; 41 um
+Cwire_ib_core   ib_core   vss 36.2f ; 453 um
+Cwire_ib_bleed  ib_bleed  vss 26.2f ; 328 um
+Cwire_ib_dac    ib_dac    vss 43.6f ; 545 um
+Cwire_ib_outp   ib_outp   vss 25.1f ; 314 um
+Cwire_ib_outn   ib_outn   vss 25.1f ; 314 um
+Cwire_vptat     vptat     vss 40.8f ; 510 um
+Cwire_vcm_if    vcm_if    vss 36.2f ; 453 um
+Cwire_vb_quad   vb_quad   vss 27.7f ; 346 um
+* end generated wires
 
 .ends upconverter

@@ -111,7 +111,7 @@ def block(cell, packing, ports, flip=False):
 # ----------------------------------------------------------------------------
 def floorplan():
     """Core in the middle, output stages above it as mirror images, balun to its left at the LO
-    lines, DAC to its right at the DAC lines, bias below."""
+    lines, DAC to its right at the DAC lines, bias above the balun beside the output stages."""
     core = drawn("gilbert_core", "build/gds/gilbert_core.gds")
     packing = area.drawn_area("build/gds/gilbert_core.gds") / sum(
         value for _, value in area.devices(Path("circuits/gilbert_core.spice").read_text()))
@@ -135,8 +135,7 @@ def floorplan():
     dac.place(cx1 + GAP, dac_y - dac.height / 2)
     blocks["outp"].place(middle - GAP / 2 - blocks["outp"].width, cy1 + GAP)
     blocks["outn"].place(middle + GAP / 2, cy1 + GAP)
-    low = min(cy0, balun.y, dac.y)
-    bias.place(middle - bias.width / 2, low - GAP - bias.height)
+    bias.place(balun.x, max(balun.y + balun.height, cy1) + GAP)
 
     # macro outline with its edge channel
     boxes = [item.box for item in blocks.values()]
