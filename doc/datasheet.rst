@@ -68,8 +68,9 @@ The pins are listed below. The trim code and the enable are static 1.8 V CMOS in
      - LO at -10 dBm, 50 ohm to vss on chip, DC-coupled
    * - ifp, ifn
      - input
-     - IF, 100 ohm differential on chip with the common mode set on chip. The source must float,
-       or be AC-coupled by 100 pF to 1 nF a pin, the range over which the common-mode loop was run.
+     - IF, 100 ohm differential on chip with the common mode set on chip. The source must be
+       AC-coupled by 1 nF to 2.2 nF a pin, or float with a DC offset at the pins within the
+       bound of section 7.1.
    * - outp, outn
      - output
      - RF, 50 ohm a side, for a floating 100 ohm differential load
@@ -761,6 +762,21 @@ and the loss from holding the tester's code against the code that the corner wou
      - 3.35 dB
 
 .. end generated trim
+
+7.1 DC-coupled source
+---------------------
+
+A floating source that is DC-coupled puts its differential offset straight onto the IF pair, where
+no code removes it. An offset Vdc between the pins gives an LO tone of 2 Vdc / Vif against the
+sideband, which adds in phase to the trimmed residual at worst. The table below gives, for each
+corner, the largest offset at the pins that keeps the worst trimmed die of the run within -30 dBc.
+No offset keeps a die within the -40 dBc stretch goal, so a DC-coupled system that needs better
+than -30 dBc must be trimmed with its baseband attached. An AC-coupled source must use at least
+1 nF a pin, the capacitor that costs 0.2 dB of gain at 10 MHz with 50 ohm on each side of it, and
+at most 2.2 nF, the largest with which the common-mode loop and the wake time were run.
+
+.. begin generated offset
+.. end generated offset
 
 8. Enable and standby
 =====================

@@ -12,7 +12,7 @@ from uplink import plots
 CORNERS = ("tt_1v80_27C", "ss_1v70_0C", "ff_1v90_70C")
 SAMPLES = 2
 SPEC    = "build/signoff/upconverter/spec"
-PNGS    = ("conversion_gain", "carrier_leakage", "output_compression", "wake", "gilbert_core_layout")
+PNGS    = ("conversion_gain", "carrier_leakage", "output_compression", "wake", *(f"{block}_layout" for block in plots.DRAWN_BLOCKS))
 
 LIMITS = f"""
 [[corner]]
@@ -57,8 +57,8 @@ def write_wake(path):
     path.write_text("time vout\n" + "".join(f"{t:.6e} {v:.6e}\n" for t, v in zip(time, vout)))
 
 
-def write_layout(path):
-    cell = gdstk.Cell("gilbert_core")
+def write_layout(path, name):
+    cell = gdstk.Cell(name)
     cell.add(gdstk.rectangle((0, 0), (10, 20), layer=68, datatype=20))
     library = gdstk.Library()
     library.add(cell)
@@ -80,7 +80,8 @@ def run(tmp_path, monkeypatch):
         (spec / "wake" / corner).mkdir(parents=True)
         write_wake(spec / "wake" / corner / "wake.txt")
     (root / "build" / "gds").mkdir(parents=True)
-    write_layout(root / "build" / "gds" / "gilbert_core.gds")
+    for block in plots.DRAWN_BLOCKS:
+        write_layout(root / "build" / "gds" / f"{block}.gds", block)
     monkeypatch.setattr(plots, "run_commit", lambda root: "abc1234")
     return root
 

@@ -20,9 +20,8 @@ from matplotlib.patches import Patch
 from uplink import post, spectrum
 
 SPEC_FOLDER = Path("build/signoff/upconverter/spec")
-LAYOUT_FILE = Path("build/gds/gilbert_core.gds")
+DRAWN_BLOCKS = ("gilbert_core", "lo_balun", "offset_dac", "output_stage")
 LIMITS_FILE = Path("signoff/upconverter.limits.toml")
-TOP_CELL    = "gilbert_core"
 
 F_RF          = (824e6, 836e6, 849e6)
 WAKE_STEP     = 5e-9
@@ -202,15 +201,15 @@ def read_wake(path):
     return starts + post.WAKE_SLOT / 2, relative
 
 
-def read_layout(path):
+def read_layout(path, top_cell):
     try:
         library = gdstk.read_gds(str(need_file(path)))
     except (OSError, RuntimeError) as error:
         raise PlotError(f"{path}: {error}") from None
     cells = {cell.name: cell for cell in library.cells}
-    if TOP_CELL not in cells:
-        raise PlotError(f"{path}: no cell {TOP_CELL}")
-    cell = cells[TOP_CELL]
+    if top_cell not in cells:
+        raise PlotError(f"{path}: no cell {top_cell}")
+    cell = cells[top_cell]
     scale = library.unit / 1e-6
     shapes = {}
     for name, layer, datatype, _ in LAYERS:
@@ -218,7 +217,7 @@ def read_layout(path):
         if polygons:
             shapes[name] = [polygon.points * scale for polygon in polygons]
     if not shapes:
-        raise PlotError(f"{path}: {TOP_CELL} has no shapes on the drawn layers")
+        raise PlotError(f"{path}: {top_cell} has no shapes on the drawn layers")
     box = cell.bounding_box()
     return shapes, np.array(box) * scale
 
@@ -324,7 +323,7 @@ def plot_wake(path, wake, limits, footer):
     save(figure, path, footer)
 
 
-def plot_layout(path, layout, footer):
+def plot_layout(path, name, layout, footer):
     shapes, box = layout
     figure, axes = new_figure((5.6, 6.0))
     handles = []
@@ -340,7 +339,7 @@ def plot_layout(path, layout, footer):
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title(f"{TOP_CELL}, {width:.1f} x {height:.1f} um, {width * height:.0f} um²")
+    axes.set_title(f"{name}, {width:.1f} x {height:.1f} um, {width * height:.0f} um²")
     axes.legend(handles=handles, loc="upper left", bbox_to_anchor=(1.02, 1), fontsize=8)
     save(figure, path, footer)
 
@@ -371,20 +370,21 @@ def main():
                            read_levels(spec / "model" / corner / "transistor_points.csv", 1))
                   for corner in corners}
         wake = {corner: read_wake(spec / "wake" / corner / "wake.txt") for corner in corners}
-        layout = read_layout(root / LAYOUT_FILE)
+        layouts = {block: read_layout(root / "build" / "gds" / f"{block}.gds", block) for block in DRAWN_BLOCKS}
     except (PlotError, spectrum.WaveformError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
 
-    transistors = f"CI run on commit {commit}, extracted Gilbert core, other blocks schematic"
+    transistors = f"CI run on commit {commit}, extracted core, balun, DAC and output stages, bias schematic"
     out.mkdir(parents=True, exist_ok=True)
     plot_gain(out / "conversion_gain.png", gain, limits, transistors)
     plot_leakage(out / "carrier_leakage.png", leakage, limits, transistors)
     plot_compression(out / "output_compression.png", levels, limits,
                      f"model (Verilog-A) and transistor runs, CI run on commit {commit}")
     plot_wake(out / "wake.png", wake, limits, transistors)
-    plot_layout(out / "gilbert_core_layout.png", layout, f"drawn layout, commit {commit}")
-    for name in ("conversion_gain", "carrier_leakage", "output_compression", "wake", "gilbert_core_layout"):
+    for block, layout in layouts.items():
+        plot_layout(out / f"{block}_layout.png", block, layout, f"drawn layout, commit {commit}")
+    for name in ("conversion_gain", "carrier_leakage", "output_compression", "wake", *(f"{block}_layout" for block in DRAWN_BLOCKS)):
         print(out / f"{name}.png")
     return 0
 
