@@ -304,3 +304,70 @@ stated, at ss and ff.
    into the bench, and listed seven of the eight W 40 copies. Fix: the bias block brings both loop
    gate nets out as pins, each with its own devices, and the bench breaks the loop between them on
    the block's own netlist.
+
+8. Offset DAC repair and layout
+===============================
+
+Each failure below was met in block or whole-macro runs while the DAC step was repaired and the
+block drawn.
+
+8.1 Step drift stayed after cascoding the replica drains
+   The drift read 0.81 at ss and 1.21 at ff. The PMOS diode mirror copied the replica current with
+   x1 and x2 0.5 V apart, which added 13 to 30 % to the unit current by corner. Fix: a cascoded
+   mirror, biased from a low-threshold diode.
+
+8.2 No headroom for the mirror cascodes at ss
+   With standard PMOS loads x1 sat at 0.58 V where the cascode source needs 0.6 V. Fix:
+   low-threshold PMOS loads. A cascode bias diode of W 1 then left a cascode in triode at ff, so it
+   is W 2.
+
+8.3 Too little negative temperature coefficient in the drive
+   A divided diode of W 20 in moderate inversion gave a drift of 0.951 at ss. Fix: W 80 in weak
+   inversion.
+
+8.4 Unit cells near triode at ss
+   Cells of W 1, L 2 with the bus near 0.2 V lost about 1.5 % of step. Fix: W 2, L 2.
+
+8.5 Layout opens and spacing errors
+   The generator's L 0.15 devices contact alternate fingers top and bottom, straps met stubs on one
+   side only, jumpers between strips of unequal length missed, cuts snapped to 0.165 um spacing, and
+   stubs from above and below a channel overlapped. Fix: both gate rows joined, straps extended both
+   ways, L-shaped jumpers, terminal boxes on a 0.01 um grid, and separate level groups for each side
+   of a channel.
+
+9. LO balun repair and layout
+=============================
+
+9.1 Design decks gave wrong multi-finger devices
+   Decks without ``set ngbehavior=hsa`` read the 60-finger tails 13 % high. Fix: design decks set it,
+   as the sign-off runs do.
+
+9.2 A fixed reference hid the balun's corners
+   A bench with 20 uA at every corner read 0.43 V of swing where the macro read 0.56 V. Fix: the
+   bench reference follows the beta multiplier's over a poly strip, within 1 % of the macro.
+
+9.3 Drawn parasitics took 18 % of the swing
+   About 100 fF sits on each of the splitter and limiter nodes. Fix: limiter loads raised from 320
+   to 390 ohm, which restores 0.49 V at ss.
+
+9.4 Termination strip under the poly width rule
+   The l 0.48 strip failed Magic's P+poly.1a. Fix: four strips of w 5.73, l 2.24, as in the core's
+   IF termination.
+
+10. Output stage repair and layout
+==================================
+
+10.1 A 1 pF coupling barely rejected the IF
+   With the bias resistor's far end bypassed, the IF rejection bottoms out at Cin / (Cin + Cbyp).
+   Fix: 0.40 pF coupling, 3.9 kohm and 3.2 pF of bypass. The smaller coupling costs about 1.2 dB of
+   gain against the stage's gate capacitance, and the drawn stage about 1.2 dB more, mostly the
+   coupling capacitor's bottom plate.
+
+10.2 LVS split the follower
+   At L 0.15 the generator puts gate contacts on alternating sides. Fix: both gate rows strapped to
+   dcs.
+
+10.3 MIM and metal spacing errors
+   The top-plate via landed 0.35 um from the bottom plate, channel via pads fell between stubs
+   0.79 um apart, and a ring strap left a metal1 notch. Fix: the via lands 1.35 um clear, the pads
+   sit over drain fingers, and the strap moved up 0.2 um.

@@ -400,3 +400,128 @@ standby behaviour, the unit tests, or the rendering of the documents.
        not run, and the crossings' DAC span outside its limits was not stated.
      - Both written down in the datasheet.
 
+
+6. Review of the signed-off macro and of the plan to draw every block
+=====================================================================
+
+The signed-off macro was read as at a design review, and the plan to draw the other four blocks
+was read against it. Each finding is listed below with the fix in the design and the test or run
+that covers it. Figures named "CI run" come from the run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - An IF source coupled by 100 pF a pin, which the pin table allowed, put a corner at
+       15.9 MHz and left 2.63 dB of gain at ff.
+     - serious
+     - The pin table asks for 1 nF to 2.2 nF a pin. The cmloop sweep runs floating, 1, 1.5 and
+       2.2 nF, and the wake bench runs with 2.2 nF.
+     - ``conversion_gain_coupled_source`` row (1 nF, 836 MHz, every corner),
+       ``if_cm_loop_phase_margin`` and ``wake_time`` rows.
+   * - 36
+     - A DC-coupled source's offset is leakage that no code removes.
+     - serious
+     - The datasheet gives the largest offset at the pins for -30 dBc, and says that a
+       DC-coupled system trims with its baseband attached for anything better.
+     - Datasheet table 7.1, computed by ``uplink/datasheet.py`` from the run's trimmed leakage
+       and the model cards' IF termination, with unit tests.
+   * - 37
+     - The drawn core loads read 792 ohm against 650 ohm, and LVS matched.
+     - serious
+     - Each load is two whole strips in parallel, 649.1 ohm. Every drawn resistor of every drawn
+       block is compared with its schematic devices from the kit's model.
+     - ``tests/test_resistors.py``, and the ``lvs_series_resistor_ends`` row of
+       ``signoff/pending`` for the tool.
+   * - 38
+     - The finger merge moved junction area between drain and source.
+     - serious
+     - Each finger's areas and perimeters go to the net that they lie on.
+     - ``tests/test_merge_fingers.py``: per-net conservation on a swapped-finger case and on
+       every built extraction.
+   * - 39
+     - The quad had no common centroid and its LO lines did not cross.
+     - moderate
+     - Each quad device is two halves of four fingers in a 2 x 4 array, point-symmetric, with the
+       LO lines crossed. The layout script prints each matched device's centroid.
+     - The printed centroids (all four quad devices at the array centre) and
+       ``make record-core-caps``, which now compares lop and lon to each output (0.064 fF apart).
+   * - 40
+     - The LO duty error set the IF feedthrough (-20.7 dBc).
+     - serious
+     - The limiter is AC-coupled from the splitter's common mode and sized for offset. The output
+       stage's input high-pass sits near 80 MHz with its bias resistor on a bypassed node. The
+       gain and trim benches print ``lo_duty_error_pct`` and ``core_if_dbc``.
+     - ``if_feedthrough`` stretch row over 20 samples. Some dies still miss it, see
+       ``signoff/pending``.
+   * - 41
+     - The DAC step did not track, so only small codes held at the corners.
+     - serious
+     - The replica is driven by a divided weak-inversion diode voltage, with its drains cascoded
+       to the IF pair's level and a cascoded load mirror.
+     - ``dac_step_drift`` printed by the trim bench, and the ``carrier_leakage_source_offset``
+       row.
+   * - 42
+     - The model's gain moved five times too much with LO level.
+     - moderate
+     - The switching voltage is solved from core runs at LO -13 and -7 dBm.
+     - ``model_gain_error_lo_low`` and ``model_gain_error_lo_high`` rows at every corner.
+   * - 43
+     - Nothing held the model's compression to the transistors'.
+     - moderate
+     - One whole-chain run at -35 dBm a corner, and the transistors' drop from it at the model's
+       input 1 dB point.
+     - ``model_compression_agreement`` row, at most 1.3 dB at every corner.
+   * - 44
+     - The core's tail mirror had a 2-unit reference (ratio sigma 2.8 %).
+     - minor
+     - An 8-unit reference at 80 uA between dummies in the tail row, 1:25.
+     - ``tail_current_mismatch`` row of ``signoff/gilbert_core.toml``, 20 samples.
+   * - 45
+     - The IF pair's p-well capacitance was extracted 2.5 times low.
+     - minor
+     - Each drawn block's layout lists its isolated p-wells, and the extraction step adds the
+       pw2dn junction that Magic misses (393.6 fF on the core's tail).
+     - ``tests/test_wells.py``, and the gain and wake rows on the merged extractions.
+   * - 46
+     - The bias loop bench left out a mirror gate load.
+     - minor
+     - The bias block brings both loop gate nets out as pins, and the bench breaks the loop
+       between them on the block's own netlist.
+     - ``bias_loop_gain`` row.
+   * - 47
+     - Drawing a block would take its planted circuit fault out of the simulation.
+     - serious
+     - The DAC MSB and follower sink faults patch the layout script and the schematic and rebuild
+       the extraction (``build = "make extract"``).
+     - Faults check of ``signoff/upconverter.toml``.
+   * - 48
+     - A flat bias block would remove both loop breaks.
+     - serious
+     - bias_gm is one leaf with both loop breaks as pins, joined by ``bias_gm_closed`` at the top
+       level, which holds no devices. The block is not drawn yet.
+     - ``bias_loop_gain`` and ``if_cm_loop_phase_margin`` rows, on the schematic. The drawing
+       stays in ``signoff/pending``.
+   * - 49
+     - A step window of 0.9 to 1.1 could not hold a code near the end of the range.
+     - serious
+     - As finding 41. The helper runs read a step of 0.97 to 0.99 over the tester's at ss and ff.
+     - ``carrier_leakage_source_offset`` row at ss and ff (12 mV in the source, held code near
+       -23).
+   * - 50
+     - The DC-coupled offset bound ignored the trimmed residual.
+     - serious
+     - The bound subtracts the run's worst trimmed residual.
+     - As finding 36.
+   * - 51
+     - Dropping the blocks' wire estimates would leave the nets between blocks at zero.
+     - serious
+     - The top level carries every net between blocks, sized from a floorplan of the drawn
+       blocks by ``uplink/floorplan.py``. The macro's area is the floorplan's.
+     - ``tests/test_floorplan.py`` checks that the committed estimates are the floorplan's.
