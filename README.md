@@ -7,9 +7,10 @@ headline figure is carrier leakage of -30 dBc or better after a production trim 
 offset DAC.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices, sized from gm/ID tables that
-the project generates in ngspice. The Gilbert core is drawn, and every bench of the whole macro
-simulates its extracted netlist with the other four blocks as schematics. The bias loop's stability
-bench runs the bias block's schematic alone. A Verilog-A model, whose parameters
+the project generates in ngspice. The Gilbert core, the LO balun, the offset DAC and the output
+stage are drawn, and every bench of the whole macro simulates their extracted netlists with the
+bias block as a schematic. The bias block is not drawn yet. The bias loop's stability bench runs the
+bias block's schematic alone. A Verilog-A model, whose parameters
 come from block runs at each corner, carries the output compression and the long records. The
 datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
@@ -19,16 +20,18 @@ on the tester, so no synthesis flow and no logic fault apply.
 ## 1. Block diagram
 
 The single-ended LO is split by a two-stage active balun. Its first stage is a resistor-loaded pair
-with one gate AC-grounded by 10.4 pF, and its second stage limits, so the quad gates see a balanced
-LO with little common mode. The balun drives the quad gates through 2 pF, and each quad gate is
+with one gate AC-grounded by 10.4 pF, and its second stage limits. The limiter's gates are
+AC-coupled and biased from the splitter's output common mode, so neither stage's offset shifts the
+LO duty cycle, and the quad gates see a balanced LO with little common mode. The balun drives the quad gates through 2 pF, and each quad gate is
 biased through 20 kohm from vb_quad. The quad sits on an NMOS IF pair whose tail and PMOS bleed
 currents, like every other current in the macro, come from one constant-gm beta multiplier. vb_quad
 is made from one of its currents through a copy of the IF tail level, a headroom resistor and a
 quad-density diode, so the IF pair keeps its headroom as the supply falls. The offset DAC sinks a
 differential current from the IF pair drains through one cascode a side. Its unit current is made
-by a scaled replica of the IF pair driven by half of the beta multiplier's resistor voltage. Each
-output side is buffered by a common-source stage and a source follower in an isolated p-well with a
-back-termination resistor.
+by a scaled replica of the IF pair whose drains are held at the IF pair's own level, driven by a
+fraction of a weak-inversion diode's gate voltage, so that a code found at tt holds at ss and ff.
+Each output side is buffered by a common-source stage, whose input high-pass near 80 MHz rejects
+the IF, and a source follower in an isolated p-well with a back-termination resistor.
 
 ```
             +----------+  lop/lon  +---------------------------+ core out  +----------+ outp
@@ -46,12 +49,12 @@ The blocks are listed below with their files.
 
 | Block | File | Contents |
 |---|---|---|
-| bias_gm | `circuits/bias_gm.spice` | Weak-inversion beta multiplier (K = 8), start-up, enable, 20 uA mirrors, vptat tap, IF common-mode regulator, LO gate bias, quad gate bias |
-| lo_balun | `circuits/lo_balun.spice` | 50 ohm termination, splitter pair at 1.2 mA, limiting pair at 2.0 mA, 2 pF coupling to the quad gates |
-| gilbert_core | `circuits/gilbert_core.spice`, drawn by `layout/gilbert_core.py` | IF terminations, IF pair (W 400, L 1), 2.0 mA tail, two 0.5 mA PMOS bleeds, quad gate bias resistors, quad, 650 ohm loads |
-| offset_dac | `circuits/offset_dac.spice` | Replica transconductor, cells of 1 to 32 units and a fixed unit, one cascode a side |
-| output_stage | `circuits/output_stage.spice` | 1 pF coupling, common-source stage at 1.0 mA, follower at 4.0 mA, 27 ohm back-termination |
-| upconverter | `circuits/upconverter.spice` | Top level, wiring only |
+| bias_gm | `circuits/bias_gm.spice`, not drawn | Weak-inversion beta multiplier (K = 8), start-up, enable, 20 uA mirrors and an 80 uA copy for the core, vptat tap, IF common-mode regulator, LO gate bias, quad gate bias; both loop breaks are pins |
+| lo_balun | `circuits/lo_balun.spice`, drawn by `layout/lo_balun.py` | 50 ohm termination, splitter pair at 1.2 mA, limiter AC-coupled from the splitter's common mode at 2.0 mA, 2 pF coupling to the quad gates |
+| gilbert_core | `circuits/gilbert_core.spice`, drawn by `layout/gilbert_core.py` | IF terminations, IF pair (W 400, L 1), 2.0 mA tail from an 8-unit reference, two 0.5 mA PMOS bleeds, quad gate bias resistors, quad in halves, 650 ohm loads |
+| offset_dac | `circuits/offset_dac.spice`, drawn by `layout/offset_dac.py` | Replica transconductor driven by a divided diode voltage, replica drains cascoded to the IF pair's level, cascoded low-threshold load mirror, cells of 1 to 32 units and a fixed unit in one common-centroid array, one cascode a side |
+| output_stage | `circuits/output_stage.spice`, drawn by `layout/output_stage.py` | 0.40 pF coupling into 3.9 kohm from a replica gate bypassed by 3.2 pF, common-source stage at 1.0 mA, follower at 4.0 mA, 27 ohm back-termination |
+| upconverter | `circuits/upconverter.spice` | Top level: wiring, the bias block's loop joins, and the wires between blocks from the floorplan |
 
 ## 2. Pins
 
@@ -63,7 +66,7 @@ The pins are listed below. The trim code and the enable are static 1.8 V CMOS in
 | en | input | high enables the macro, low cuts every current path |
 | code5 .. code0 | input | trim code, two's complement, -32 to +31 |
 | lo | input | LO, -10 dBm, 50 ohm to vss on chip, DC-coupled |
-| ifp, ifn | input | IF, 100 ohm differential on chip, common mode set on chip. The source must float, or be AC-coupled by 100 pF to 1 nF a pin, the range over which the common-mode loop was run |
+| ifp, ifn | input | IF, 100 ohm differential on chip, common mode set on chip. The source must be AC-coupled by 1 nF to 2.2 nF a pin, or float with a DC offset at the pins within the datasheet's bound (section 7.1) |
 | outp, outn | output | RF, 50 ohm a side, for a floating 100 ohm differential load |
 
 ## 3. Results
@@ -147,11 +150,12 @@ make test
 
 `make` writes the model headers for the block testbenches, checks that the committed gm/ID tables
 are what the generator gives on this kit, compiles the Verilog-A model into `build/model/`
-(`make model`), draws the Gilbert core into `build/gds/` (`make gds`),
-and extracts it with each device's fingers merged (`make extract`). `make test` runs the unit tests,
-then `signoff run` whole on each configuration in `signoff/` (`gilbert_core.toml` for the drawn
-core's DRC, LVS and extraction, `upconverter.toml` for the macro), then prints `signoff/pending`.
-CI runs `.ci/run`, which installs what the project uses and then runs `make test`.
+(`make model`), draws every block that has a script in `layout/` into `build/gds/` (`make gds`),
+and extracts each with its fingers merged and its p-well junctions completed (`make extract`).
+`make test` runs the unit tests, then `signoff run` whole on each configuration in `signoff/` (one
+of kind analog for each drawn block, then `upconverter.toml` for the macro), then prints the run
+time of each bench and `signoff/pending`. CI runs `.ci/run`, which installs what the project uses
+and then runs `make test`.
 
 Recorded runs outside the test are make targets, listed below.
 
@@ -164,7 +168,8 @@ Recorded runs outside the test are make targets, listed below.
 | `make blocks` | Block testbenches under `benches/blocks/` at tt |
 | `make record-model-band SPEC=RUN/build/signoff/upconverter/spec` | Model gain, 1 dB compression and output tones at 824, 836 and 849 MHz at each corner, from a run's model cards |
 | `make record-model-trim SPEC=RUN/build/signoff/upconverter/spec` | Model trim of 200 dies at seed 1, the code found at tt and held at each corner, offset sigma from the run's `values.csv` |
-| `make area` | Estimate of the whole macro's area from the drawn core's packing |
+| `make area` | Estimate of each block's area from the drawn core's packing |
+| `make floorplan` | Floorplan of the macro from the drawn blocks, its area, and the top level's wires between blocks |
 | `make datasheet RUN=ROOT` | Generated tables of the datasheet from the result folders of a finished run |
 | `make plots RUN=ROOT` | Datasheet plots from the result folders of a finished run |
 
