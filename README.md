@@ -71,68 +71,68 @@ The pins are listed below. The trim code and the enable are static 1.8 V CMOS in
 
 ## 3. Results
 
-Every row of the specification is listed below with its limit and its worst figure over the
-corners (tt at 1.8 V and 27 C, ss at 1.7 V and 0 C with resistors and capacitors high, and ff at 1.9 V and 70 C with them low)
-and, where the row asks, 20 fixed-seed mismatch samples. Every figure comes from `signoff run` in the
-CI run of 2026-12-23 on commit 554ccca (`.ci/run` in a fresh clone with an empty HOME). The Netlist
-column marks how each figure was made. "Extracted core" is the whole macro on transistors with the
-Gilbert core from its extracted layout (Magic, capacitance only, fingers merged) and the other four
-blocks as schematics. "Schematic" is the bias block alone from its schematic. "Model" is the Verilog-A model, whose parameters the model bench takes from
-block runs at the same corner. The sign-off command labels each row "on the schematic" because four
-blocks are not drawn, and its notes list the blocks simulated from their schematic. The datasheet
-gives the least and greatest figure of every row.
+Every row is listed below with its limit and its worst figure over the corners (tt at 1.8 V and
+27 C, ss at 1.7 V and 0 C with resistors and capacitors high, and ff at 1.9 V and 70 C with them
+low) and, where the row asks, 20 fixed-seed mismatch samples. Every figure comes from `signoff run`
+in the CI run of 2026-12-23 on commit 7dec9f3 (`.ci/run` in a fresh clone with an empty HOME).
+"Extracted" is the whole macro on transistors with the core, the balun, the DAC and both output
+stages from their extracted layouts (Magic, capacitance only, fingers merged, p-well junctions
+completed) and the bias block as a schematic. "Schematic" is the bias block alone. "Model" is the
+Verilog-A model, whose parameters come from block runs at the same corner. The sign-off command
+labels each row "on the schematic" because the bias block is not drawn. The rows below the line are
+the project's own.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| conversion_gain | at least 3 dB | 8.40 dB | ff, 849 MHz (tt 836 MHz: 8.99 dB) | extracted core | met |
-| carrier_leakage | at most -30 dBc | -40.0 dBc | ff, sample 6 | extracted core | met |
-| carrier_leakage_untrimmed (printed) | none | -31.1 dBc | ff | extracted core | printed |
-| wake_time | at most 2 us | 1.0 us | ss | extracted core | met |
-| standby_current | at most 2 uA | 0.019 uA | ff | extracted core | met |
-| active_current | at most 20 mA | 16.2 mA | tt, 836 MHz | extracted core | met |
-| output_return_loss_p | at most -10 dB | -19.5 dB | ff | extracted core | met |
-| output_return_loss_n | at most -10 dB | -19.5 dB | ff | extracted core | met |
-| output_p1db | at least -12 dBm | -9.69 dBm | ss (tt -7.85, ff -5.89 dBm) | model | met |
-| function_typical | at least 3 dB | 8.99 dB | tt, 836 MHz | extracted core | met |
-| conversion_gain_low_supply_hot | at least 3 dB | 8.14 dB | ff at 1.7 V, 70 C (ss there: 8.22 dB) | extracted core | met |
-| power_up_function | at least 3 dB | 8.31 dB | ff | extracted core | met |
-| bias_startup | at least 5 uA | 16.4 uA | ss, 1 us ramp | extracted core | met |
+| conversion_gain | at least 3 dB | 4.68 dB | ff, 849 MHz | extracted | met |
+| carrier_leakage | at most -30 dBc | -44.5 dBc | ff, sample 18 | extracted | met |
+| carrier_leakage_untrimmed (printed) | none | -31.6 dBc (greatest) | | extracted | printed |
+| wake_time | at most 2 us | 0.9 us | ss | extracted | met |
+| standby_current | at most 2 uA | 0.042 uA | ff | extracted | met |
+| active_current | at most 20 mA | 16.27 mA | tt, 836 MHz | extracted | met |
+| output_return_loss_p | at most -10 dB | -20.4 dB | ff | extracted | met |
+| output_return_loss_n | at most -10 dB | -20.4 dB | ff | extracted | met |
+| output_p1db | at least -12 dBm | -10.11 dBm | tt (ss and ff up to -6.21 dBm) | model | met |
+| function_typical | at least 3 dB | 5.85 dB | tt, 836 MHz | extracted | met |
+| conversion_gain_low_supply_hot | at least 3 dB | 4.55 dB | ff at 1.7 V, 70 C | extracted | met |
+| power_up_function | at least 3 dB | 4.69 dB | ff | extracted | met |
+| bias_startup | at least 5 uA | 16.4 uA | ss, 1 us ramp | extracted | met |
 | bias_loop_gain | at most -3 dB | -7.97 dB | ff | schematic | met |
-| if_cm_loop_phase_margin | at least 45 deg | 58.6 deg | ss, worst of floating and 100 pF to 1 nF a pin | extracted core | met |
-| model_gain_error | at most 1 dB | 0.073 dB | ff (tt 0.012, ss 0.052 dB) | model against extracted core | met |
-| if_offset_sigma | at most 2 mV | 0.266 mV | tt, sigma of 20 samples | extracted core | met |
-| dac_span | 14.4 to 17.6 mV | 16.88 mV | tt | extracted core | met |
-| carrier_leakage_stretch (printed) | at most -40 dBc | -40.0 dBc | ff, sample 6 | extracted core | met, gates nothing |
-| if_feedthrough (printed) | at most -30 dBc | -20.7 dBc | ss, sample 11 | extracted core | missed, gates nothing |
+| if_cm_loop_phase_margin | at least 45 deg | 63.2 deg | ss, worst of floating and 1 to 2.2 nF a pin | extracted | met |
+| model_gain_error | at most 1 dB | 0.089 dB | tt | model against extracted | met |
+| if_offset_sigma | at most 2 mV | 0.310 mV | tt, sigma of 20 samples | extracted | met |
+| dac_span | 14.4 to 17.6 mV | 16.06 mV | tt | extracted | met |
+| carrier_leakage_stretch (printed) | at most -40 dBc | -44.5 dBc | ff, sample 18 | extracted | met, gates nothing |
+| if_feedthrough (printed) | at most -30 dBc | -33.6 dBc | ss, sample 16 | extracted | met, gates nothing |
+| conversion_gain_coupled_source | at least 3 dB | 4.58 dB | ff, 836 MHz, 1 nF a pin | extracted | met |
+| model_gain_error_lo_low | at most 1 dB | 0.221 dB | ff, LO -13 dBm | model against extracted | met |
+| model_gain_error_lo_high | at most 1 dB | 0.070 dB | tt, LO -7 dBm | model against extracted | met |
+| model_compression_agreement | at most 1.3 dB | 0.793 dB | ss | extracted | met |
+| carrier_leakage_source_offset | at most -30 dBc | -36.0 dBc | ss, 12 mV in the source | extracted | met |
 
-Both configurations ended in SIGNOFF PASS in that run. `signoff/upconverter.toml` met every binding
-row at every corner, and its two planted faults were caught: an offset DAC MSB cell of 16 units in
-place of 32 by `dac_span`, and a follower sink of 100 units in place of 200 by `output_p1db`
-(-15.97 dBm at ss). `signoff/gilbert_core.toml` gave zero DRC errors in Magic and KLayout, an LVS
-match in netgen, the core's tail current within its limits at the three corners, and caught the
-planted layout fault (a quad source strap moved onto its drain fingers) by LVS.
+The gain is lower than the first drawn macro's 8.4 dB at worst for two reasons found by the review.
+The core's loads were drawn 22 % high, and are now 650 ohm as designed. The output stage's input
+high-pass, which rejects the IF, costs about 1.2 dB on its schematic and as much again drawn. The
+worst gain keeps 1.5 dB of margin.
 
-The model compresses earlier than the transistors, so its output 1 dB point errs low. From -20 dBm
-of IF power to the model's input 1 dB point, the transistors' gain fell by 0.35 to 0.57 dB in the
-same run and the model's by 0.42 to 0.88 dB.
+The drawn blocks and their own configurations are listed below, with each block's row on the block
+alone. Each ended in SIGNOFF PASS in the same run, with zero DRC errors in Magic and KLayout and an
+LVS match. Areas are the LVS figure `CELL.area_um2`.
 
-The trim bench also prints the parts of each trimmed residual. Their worst values in the same run are
-listed below.
+| Block | Configuration | Area | Row on the block alone |
+|---|---|---|---|
+| gilbert_core | `signoff/gilbert_core.toml` | 15,597 um2 | tail current 1.8 to 2.2 mA, also over 20 samples |
+| lo_balun | `signoff/lo_balun.toml` | 26,117 um2 | LO swing at the quad gates 0.45 to 0.65 V |
+| offset_dac | `signoff/offset_dac.toml` | 30,815 um2 | full-scale current 160 to 260 uA |
+| output_stage (two) | `signoff/output_stage.toml` | 9,468 um2 each | output pair gain -10 to -4.5 dB |
 
-| Corner | In phase with the DAC | In quadrature | Step over the tester's | Cost of the held code |
-|---|---|---|---|---|
-| tt | -44.4 dBc | -44.4 dBc | 0.98 to 1.02 | 0 dB |
-| ss | -44.0 dBc | -41.1 dBc | 0.76 to 0.84 | up to 4.45 dB |
-| ff | -40.7 dBc | -48.5 dBc | 1.18 to 1.25 | up to 3.35 dB |
+The macro's area is the floorplan's, 465.3 x 318.8 um or 148,324 um2 (`make floorplan` on commit
+7dec9f3), with the bias block as a square of its estimated area. The floorplan also sizes the wires
+between blocks in `circuits/upconverter.spice`. FAULTS_TEXT
 
-The drawn core measures 15,110 um2 (the LVS figure `gilbert_core.area_um2`), and the whole macro is
-estimated at about 54,200 um2 (`make area` on commit aafb8e3). The core's extracted capacitance of
-dacp and dacn, and of lop and lon, agrees net by net within 0.5 fF (`make record-core-caps` on
-commit aafb8e3). The figures at the crossings of the operating ranges are in the crossings record
-(Up-converter crossings, section 2). What is still open stands in `signoff/pending`: the p-well
-junction estimates, the LO lines of the layout, which do not cross, the drift of the DAC step, the
-repeated codes of the tester's search, and the sign-off table's worst figure for the printed row
-without a limit. None of them is a row of the specification.
+What is still open stands in `signoff/pending`: the bias block is not drawn, the kit's p-well
+diode is not simulated, and two rows of the sign-off command's own behaviour. None of them is a row
+of the specification.
 
 ## 4. Tools and commands
 
