@@ -128,9 +128,9 @@ schematic of the Gilbert core.
 
 .. begin generated characteristics
 
-.. Written by uplink/datasheet.py from the sign-off table of the CI run on commit 554ccca; do not edit.
+.. Written by uplink/datasheet.py from the sign-off table of the CI run on commit 7dec9f3; do not edit.
 
-.. list-table:: Electrical characteristics, CI run on commit 554ccca
+.. list-table:: Electrical characteristics, CI run on commit 7dec9f3
    :header-rows: 1
    :widths: 12 30 7 9 7 7 12 8 8
 
@@ -147,115 +147,115 @@ schematic of the Gilbert core.
      - Conversion gain, upper sideband over available IF power, 100 ohm differential load, transistors with the extracted core
      - binding
      - at least 3 dB
-     - 8.401
-     - 9.044
+     - 4.676
+     - 6.63
      - ff_1v90_70C, 849 MHz
-     - extracted core
+     - extracted
      - met
    * - ``carrier_leakage``
      - LO leakage over the upper sideband at 836 MHz, code set at tt, 1.8 V, 27 C and held
      - binding
      - at most -30 dBc
-     - -62.899
-     - -40.007
-     - ff_1v90_70C, sample 6
-     - extracted core
+     - -79.268
+     - -44.493
+     - ff_1v90_70C, sample 18
+     - extracted
      - met
    * - ``wake_time``
      - Enable to output within 1 dB of settled, bias starting from zero
      - binding
      - at most 2 us
-     - 0.6
-     - 1
+     - 0.5
+     - 0.9
      - ss_1v70_0C
-     - extracted core
+     - extracted
      - met
    * - ``standby_current``
      - Supply current with enable low
      - binding
      - at most 2 uA
-     - 0.018849
-     - 0.018849
+     - 0.041904
+     - 0.041904
      - ff_1v90_70C
-     - extracted core
+     - extracted
      - met
    * - ``active_current``
      - Supply current with LO and IF applied
      - binding
      - at most 20 mA
-     - 16.211
-     - 16.211
+     - 16.267
+     - 16.267
      - tt_1v80_27C, 836 MHz
-     - extracted core
+     - extracted
      - met
    * - ``output_return_loss_p``
      - Output return loss of outp against 50 ohm, worst over 824 to 849 MHz
      - binding
      - at most -10 dB
-     - -23.959
-     - -19.455
+     - -23.658
+     - -20.356
      - ff_1v90_70C
-     - extracted core
+     - extracted
      - met
    * - ``output_return_loss_n``
      - Output return loss of outn against 50 ohm, worst over 824 to 849 MHz
      - binding
      - at most -10 dB
-     - -23.958
-     - -19.455
+     - -23.659
+     - -20.356
      - ff_1v90_70C
-     - extracted core
+     - extracted
      - met
    * - ``output_p1db``
      - Output 1 dB compression of the upper sideband into 100 ohm differential, model
      - binding
      - at least -12 dBm
-     - -9.691
-     - -5.894
-     - ss_1v70_0C
+     - -10.113
+     - -6.212
+     - tt_1v80_27C
      - model
      - met
    * - ``function_typical``
      - Whole circuit on transistors, conversion gain at 836 MHz
      - binding
      - at least 3 dB
-     - 8.993
-     - 8.993
+     - 5.854
+     - 5.854
      - tt_1v80_27C, 836 MHz
-     - extracted core
+     - extracted
      - met
    * - ``conversion_gain_low_supply_hot``
      - Whole circuit on transistors, conversion gain at 836 MHz at 1.7 V and 70 C
      - binding
      - at least 3 dB
-     - 8.14
-     - 8.221
+     - 4.549
+     - 5.651
      - ff_1v90_70C, 836 MHz, 1.7 V, 70 C
-     - extracted core
+     - extracted
      - met
    * - ``power_up_function``
      - Whole circuit on transistors, conversion gain at 836 MHz once settled after enable from zero bias
      - binding
      - at least 3 dB
-     - 8.314
-     - 8.906
+     - 4.694
+     - 6.574
      - ff_1v90_70C
-     - extracted core
+     - extracted
      - met
    * - ``bias_startup``
      - Beta-multiplier reference current after a supply ramp from zero with enable high
      - binding
      - at least 5 uA
-     - 16.447
-     - 26.785
+     - 16.383
+     - 26.673
      - ss_1v70_0C, 1 us ramp
-     - extracted core
+     - extracted
      - met
    * - ``bias_loop_gain``
      - Peak magnitude of the beta-multiplier loop gain, loop broken at the mirror gate
      - binding
      - at most -3 dB
-     - -8.0978
+     - -8.0979
      - -7.972
      - ff_1v90_70C
      - schematic
@@ -264,65 +264,65 @@ schematic of the Gilbert core.
      - Phase margin of the IF common-mode regulator loop, worst of a floating IF source and one AC-coupled by 1 nF a pin
      - binding
      - at least 45 deg
-     - 58.646
-     - 59.86
+     - 63.199
+     - 68.363
      - ss_1v70_0C
-     - extracted core
+     - extracted
      - met
    * - ``model_gain_error``
      - Model conversion gain against the transistors at 836 MHz, magnitude of the difference
      - binding
      - at most 1 dB
-     - 0.012
-     - 0.073
-     - ff_1v90_70C
+     - 0.051
+     - 0.089
+     - tt_1v80_27C
      - model
      - met
    * - ``if_offset_sigma``
      - Input-referred offset of the IF pair before trim, sigma of 20 samples at tt
      - binding
      - at most 2 mV
-     - 0.26645
-     - 0.26645
+     - 0.31029
+     - 0.31029
      - tt_1v80_27C, sigma of 20 samples
-     - extracted core
+     - extracted
      - met
    * - ``dac_span``
      - Input-referred span of the offset DAC from code -32 to +31, about 16 mV
      - binding
      - 14.4 to 17.6 mV
-     - 16.878
-     - 16.878
+     - 16.058
+     - 16.058
      - tt_1v80_27C
-     - extracted core
+     - extracted
      - met
    * - ``carrier_leakage_untrimmed``
      - LO leakage over the upper sideband at 836 MHz with code 0, printed beside the trimmed value
      - printed
      - none
-     - -52.794
-     - -31.139
+     - -64.785
+     - -31.641
      - -
-     - extracted core
+     - extracted
      - printed
    * - ``carrier_leakage_stretch``
      - LO leakage after trim, stretch goal
      - stretch
      - at most -40 dBc
-     - -62.899
-     - -40.007
-     - ff_1v90_70C, sample 6
-     - extracted core
+     - -79.268
+     - -44.493
+     - ff_1v90_70C, sample 18
+     - extracted
      - met (stretch)
    * - ``if_feedthrough``
      - IF tone at the output over the upper sideband, stretch goal
      - stretch
      - at most -30 dBc
-     - -50.192
-     - -20.723
-     - ss_1v70_0C, sample 11
-     - extracted core
-     - missed (stretch)
+     - -44.856
+     - -33.619
+     - ss_1v70_0C, sample 16
+     - extracted
+     - met (stretch)
 
 .. end generated characteristics
 
@@ -429,9 +429,9 @@ the parameters at each corner.
 
 .. begin generated model
 
-.. Written by uplink/datasheet.py from the model bench folders of the CI run on commit 554ccca; do not edit.
+.. Written by uplink/datasheet.py from the model bench folders of the CI run on commit 7dec9f3; do not edit.
 
-.. list-table:: Model bench figures, CI run on commit 554ccca
+.. list-table:: Model bench figures, CI run on commit 7dec9f3
    :header-rows: 1
    :widths: 30 12 12 12
 
@@ -440,31 +440,31 @@ the parameters at each corner.
      - ss_1v70_0C
      - ff_1v90_70C
    * - op1db_dbm
-     - -7.854
-     - -9.691
-     - -5.894
+     - -10.113
+     - -9.070
+     - -6.212
    * - ip1db_dbm
-     - -16.162
-     - -18.210
-     - -13.548
+     - -15.458
+     - -14.870
+     - -10.152
    * - model_gain_db
-     - 9.005
-     - 8.934
-     - 8.524
+     - 5.944
+     - 6.618
+     - 4.794
    * - transistor_gain_db
-     - 8.993
-     - 8.987
-     - 8.451
+     - 5.855
+     - 6.567
+     - 4.721
    * - gain_error_db
-     - 0.012
-     - 0.052
+     - 0.089
+     - 0.051
      - 0.073
    * - transistor_compression_at_model_ip1db_db
-     - 0.505
-     - 0.346
-     - 0.574
+     - 0.179
+     - 0.612
+     - 0.552
 
-.. list-table:: Model parameters from the block runs, CI run on commit 554ccca
+.. list-table:: Model parameters from the block runs, CI run on commit 7dec9f3
    :header-rows: 1
    :widths: 30 8 12 12 12
 
@@ -475,29 +475,29 @@ the parameters at each corner.
      - ff_1v90_70C
    * - ``supply_current_active``
      - A
-     - 0.016126
-     - 0.012985
-     - 0.021203
+     - 0.016217
+     - 0.013585
+     - 0.020696
    * - ``supply_current_standby``
      - A
-     - 4.2662e-10
-     - 2.953e-10
-     - 2.777e-09
+     - 3.4021e-10
+     - 1.2128e-10
+     - 1.7126e-08
    * - ``lo_input_resistance``
      - ohm
-     - 49.737
-     - 55.798
-     - 43.585
+     - 49.651
+     - 55.707
+     - 43.46
    * - ``lo_input_capacitance``
      - F
-     - 1.1446e-13
-     - 1.1232e-13
-     - 1.1656e-13
+     - 1.4445e-13
+     - 1.4379e-13
+     - 1.4645e-13
    * - ``lo_switching_voltage``
      - V
-     - 0.056069
-     - 0.064638
-     - 0.049855
+     - 0.038208
+     - 0.036082
+     - 0.038065
    * - ``lo_frequency``
      - Hz
      - 8.26e+08
@@ -505,9 +505,9 @@ the parameters at each corner.
      - 8.26e+08
    * - ``lo_nominal_amplitude``
      - V
-     - 0.099675
-     - 0.10541
-     - 0.09309
+     - 0.099582
+     - 0.10533
+     - 0.092941
    * - ``if_input_resistance``
      - ohm
      - 49.908
@@ -515,9 +515,9 @@ the parameters at each corner.
      - 43.677
    * - ``if_input_capacitance``
      - F
-     - 2.756e-12
-     - 2.7512e-12
-     - 2.7619e-12
+     - 2.7673e-12
+     - 2.7644e-12
+     - 2.7654e-12
    * - ``if_common_mode``
      - V
      - 1.0207
@@ -525,64 +525,64 @@ the parameters at each corner.
      - 1.0571
    * - ``core_conversion_gain``
      - V/V
-     - 4.7224
-     - 4.6148
-     - 4.6463
+     - 4.2864
+     - 4.119
+     - 4.0029
    * - ``switching_fundamental``
      - 1
-     - 1.0785
-     - 1.0457
-     - 1.0957
+     - 1.1838
+     - 1.2033
+     - 1.1703
    * - ``if_linear_range``
      - V
-     - 0.10932
-     - 0.10078
-     - 0.18743
+     - 0.24344
+     - 0.10287
+     - 0.5852
    * - ``if_limiter_smoothness``
      - 1
+     - 0.75
      - 3
-     - 3
-     - 1.5
+     - 0.75
    * - ``offset_voltage``
      - V
-     - -6.4524e-06
-     - -5.7626e-06
-     - -3.6596e-06
+     - -7.0547e-06
+     - 1.1344e-05
+     - -2.0313e-05
    * - ``dac_step_voltage``
      - V
-     - 0.00027072
-     - 0.00022742
-     - 0.00032701
+     - 0.00024634
+     - 0.0002644
+     - 0.00024798
    * - ``leakage_quadrature``
      - V
-     - -0.0004273
-     - -0.00040432
-     - -0.00043232
+     - -7.7289e-05
+     - -4.4517e-05
+     - -0.00011034
    * - ``stage_gain``
      - V/V
-     - 1.222
-     - 1.2975
-     - 1.1407
+     - 0.96898
+     - 1.0643
+     - 0.87542
    * - ``stage_output_limit``
      - V
-     - 0.6365
-     - 0.5179
-     - 0.82785
+     - 0.89635
+     - 0.71021
+     - 1.8749
    * - ``stage_limiter_smoothness``
      - 1
      - 1.5
      - 1.5
-     - 1.5
+     - 1
    * - ``output_resistance``
      - ohm
-     - 48.879
-     - 55.855
-     - 41.394
+     - 49.841
+     - 56.087
+     - 42.617
    * - ``output_common_mode``
      - V
-     - 0.68212
-     - 0.57769
-     - 0.76833
+     - 0.68397
+     - 0.55654
+     - 0.79075
 
 .. end generated model
 
@@ -734,9 +734,9 @@ and the loss from holding the tester's code against the code that the corner wou
 
 .. begin generated trim
 
-.. Written by uplink/datasheet.py from the trim bench folders of the CI run on commit 554ccca; do not edit.
+.. Written by uplink/datasheet.py from the trim bench folders of the CI run on commit 7dec9f3; do not edit.
 
-.. list-table:: Parts of the trimmed leakage, 20 dies a corner, CI run on commit 554ccca
+.. list-table:: Parts of the trimmed leakage, 20 dies a corner, CI run on commit 7dec9f3
    :header-rows: 1
    :widths: 14 12 12 14 14
 
@@ -746,20 +746,20 @@ and the loss from holding the tester's code against the code that the corner wou
      - DAC step over the tester's
      - Cost of the held code, worst
    * - tt_1v80_27C
-     - -44.4 dBc
-     - -44.4 dBc
-     - 0.98 to 1.02
+     - -45.4 dBc
+     - -54.8 dBc
+     - 0.99 to 1.02
      - 0.00 dB
    * - ss_1v70_0C
-     - -44.0 dBc
-     - -41.1 dBc
-     - 0.76 to 0.84
-     - 4.45 dB
+     - -44.5 dBc
+     - -55.4 dBc
+     - 1.04 to 1.08
+     - 0.36 dB
    * - ff_1v90_70C
-     - -40.7 dBc
-     - -48.5 dBc
-     - 1.18 to 1.25
-     - 3.35 dB
+     - -44.6 dBc
+     - -53.5 dBc
+     - 0.90 to 0.94
+     - 0.00 dB
 
 .. end generated trim
 
@@ -776,6 +776,38 @@ than -30 dBc must be trimmed with its baseband attached. An AC-coupled source mu
 at most 2.2 nF, the largest with which the common-mode loop and the wake time were run.
 
 .. begin generated offset
+
+.. Written by uplink/datasheet.py from the trim and model bench folders of the CI run on commit 7dec9f3; do not edit.
+
+.. list-table:: Largest offset of a DC-coupled IF source, CI run on commit 7dec9f3
+   :header-rows: 1
+   :widths: 14 14 12 12 14 12
+
+   * - Corner
+     - Trimmed leakage, worst
+     - IF termination a pin
+     - IF between the pins, peak
+     - Offset at the pins for -30 dBc
+     - Offset in the source
+   * - tt_1v80_27C
+     - -45.35 dBc
+     - 49.9 ohm
+     - 44.7 mV
+     - 0.59 mV
+     - 1.17 mV
+   * - ss_1v70_0C
+     - -44.52 dBc
+     - 56.0 ohm
+     - 47.3 mV
+     - 0.61 mV
+     - 1.21 mV
+   * - ff_1v90_70C
+     - -44.49 dBc
+     - 43.7 ohm
+     - 41.7 mV
+     - 0.54 mV
+     - 1.07 mV
+
 .. end generated offset
 
 8. Enable and standby
@@ -840,9 +872,9 @@ a copy of the project and reruns the check that must catch it.
 
 .. begin generated faults
 
-.. Written by uplink/datasheet.py from the sign-off reports of the CI run on commit 554ccca; do not edit.
+.. Written by uplink/datasheet.py from the sign-off reports of the CI run on commit 7dec9f3; do not edit.
 
-.. list-table:: Planted faults, CI run on commit 554ccca
+.. list-table:: Planted faults, CI run on commit 7dec9f3
    :header-rows: 1
    :widths: 20 14 8 58
 
@@ -853,17 +885,28 @@ a copy of the project and reruns the check that must catch it.
    * - ``quad_source_on_drain_fingers``
      - gilbert_core
      - pass
-     - caught by lvs:gilbert_core: the ports dacp and outp are shorted
+     - caught by lvs:gilbert_core: the ports dacp and dacn are shorted; the ports dacp and outp are shorted; the ports dacp and outn are shorted
+   * - ``limiter_loads_half_length``
+     - lo_balun
+     - pass
+     - caught by lvs:lo_balun: Xr2p is res_high_po W=5.7 L=5.6 in the schematic and W=5.7 L=2.8 in the layout; Xr2n is res_high_po W=5.7 L=5.6 in the schematic and W=5.7 L=2.8 in the layout
+   * - ``dac_msb_pair_on_bit4``
+     - offset_dac
+     - pass
+     - caught by lvs:offset_dac: Xc4 is nfet_01v8 W=32 L=2 in the schematic and W=40 L=2 in the layout; Xc5 is nfet_01v8 W=64 L=2 in the schematic and W=56 L=2 in the layout
    * - ``dac_msb_cell_units``
      - upconverter
      - pass
-     - caught by spec:dac_span: 12.761 mV (at least 14.4, at most 17.6) at tt_1v80_27C
+     - caught by spec:dac_span: 12.037 mV (at least 14.4, at most 17.6) at tt_1v80_27C
    * - ``follower_sink_half_units``
      - upconverter
      - pass
-     - caught by spec:output_p1db: -15.965 dBm (at least -12) at ss_1v70_0C; 3 values from -15.965 to -10.992, 2 outside
+     - caught by spec:output_p1db: -13.568 dBm (at least -12) at ss_1v70_0C; 3 values from -13.568 to -10.281, 2 outside
 
 ``signoff/gilbert_core.toml`` ended in SIGNOFF PASS.
+``signoff/lo_balun.toml`` ended in SIGNOFF PASS.
+``signoff/offset_dac.toml`` ended in SIGNOFF PASS.
+``signoff/output_stage.toml`` ended in SIGNOFF PASS.
 ``signoff/upconverter.toml`` ended in SIGNOFF PASS.
 
 .. end generated faults

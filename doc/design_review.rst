@@ -406,7 +406,7 @@ standby behaviour, the unit tests, or the rendering of the documents.
 
 The signed-off macro was read as at a design review, and the plan to draw the other four blocks
 was read against it. Each finding is listed below with the fix in the design and the test or run
-that covers it. Figures named "CI run" come from the run named in the README.
+that covers it. Figures named "CI run" come from the CI run on commit 7dec9f3.
 
 .. list-table::
    :header-rows: 1
@@ -458,8 +458,8 @@ that covers it. Figures named "CI run" come from the run named in the README.
      - The limiter is AC-coupled from the splitter's common mode and sized for offset. The output
        stage's input high-pass sits near 80 MHz with its bias resistor on a bypassed node. The
        gain and trim benches print ``lo_duty_error_pct`` and ``core_if_dbc``.
-     - ``if_feedthrough`` stretch row over 20 samples. Some dies still miss it, see
-       ``signoff/pending``.
+     - ``if_feedthrough`` stretch row over 20 samples a corner, -33.6 dBc at worst (ss, CI run
+       on commit 7dec9f3), and the printed duty error.
    * - 41
      - The DAC step did not track, so only small codes held at the corners.
      - serious

@@ -128,7 +128,11 @@ LVS match. Areas are the LVS figure `CELL.area_um2`.
 
 The macro's area is the floorplan's, 465.3 x 318.8 um or 148,324 um2 (`make floorplan` on commit
 7dec9f3), with the bias block as a square of its estimated area. The floorplan also sizes the wires
-between blocks in `circuits/upconverter.spice`. FAULTS_TEXT
+between blocks in `circuits/upconverter.spice`. Every planted fault was caught in the same run: a quad source strap cut to its drain fingers (core,
+LVS), the balun's limiter loads drawn at half length (balun, LVS), an MSB pair of the DAC array
+wired to bit 4 (DAC, LVS), an MSB cell of 16 units redrawn and re-extracted (`dac_span` 12.04 mV),
+and a follower sink of 100 units redrawn and re-extracted (`output_p1db` -13.57 dBm at ss). The
+largest offset of a DC-coupled IF source is 0.54 mV at the pins at ff (datasheet, section 7.1).
 
 What is still open stands in `signoff/pending`: the bias block is not drawn, the kit's p-well
 diode is not simulated, and two rows of the sign-off command's own behaviour. None of them is a row
@@ -176,29 +180,29 @@ Recorded runs outside the test are make targets, listed below.
 ## 5. Run time
 
 Each ngspice run is one thread. The table below gives, for each bench, the number of runs and the
-sum of their run times (the span of each single-thread run's folder, Python included) in the CI run of 2026-12-23 on commit 554ccca on 8 cores, read from the run
-folders by `uplink/cputime.py` and printed in its CI log by `make test`. A model run is one corner
-of the model bench, which makes 15 transistor-level ngspice runs and 36 short runs of the model. The whole of `.ci/run` took 29 minutes and 43
-seconds of wall time, within the 30 minutes aimed at. Of that, the fault check took 7 minutes,
-because it reruns the model bench at the three corners with the follower sink halved. A second
-whole run of `.ci/run` in a fresh clone of commit 1d99690, whose changes since 554ccca are documents
-and scripts outside the test, gave the same figures in every row and took 32 minutes and 9 seconds,
-longer than the 30 minutes aimed at. Its bench run times summed to 9,681 s, 8% more than the
-first run's for the same runs.
+sum of their run times (the span of each single-thread run's folder, Python included) in the CI run
+of 2026-12-23 on commit 7dec9f3 on 8 cores, read from the run folders by `uplink/cputime.py` and
+printed in its CI log by `make test`. The whole of `.ci/run` took about 53 minutes of wall time.
+
+The sum is 13,017 s, over the 10,500 s aimed at so that CI fits its 120 minutes on a 2-core machine.
+The trim bench's 62 runs take 7,947 s, 128 s each against 101 s with only the core drawn, because
+every drawn block adds its extracted capacitance to each transient, and the model bench now makes
+five more transistor runs a corner for its LO and compression rows. On a 2-core machine the run is
+estimated at about 115 minutes, too close to the limit. This is not yet mended.
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| trim | 60 | 6048 |
-| model | 3 | 1238 |
-| gain | 11 | 643 |
-| wake | 3 | 569 |
-| offset | 21 | 377 |
-| standby | 1 | 68 |
-| cmloop | 3 | 10 |
-| startup | 6 | 8 |
-| match | 3 | 3 |
+| trim | 62 | 7947 |
+| model | 3 | 2512 |
+| gain | 14 | 1010 |
+| wake | 3 | 853 |
+| offset | 21 | 558 |
+| standby | 1 | 111 |
+| startup | 6 | 10 |
+| cmloop | 3 | 9 |
+| match | 3 | 5 |
 | loop | 3 | 1 |
-| total | | 8964 |
+| total | | 13017 |
 
 ## 6. Documents
 
