@@ -135,7 +135,8 @@ and a follower sink of 100 units redrawn and re-extracted (`output_p1db` -13.57 
 largest offset of a DC-coupled IF source is 0.54 mV at the pins at ff (datasheet, section 7.1).
 
 What is still open stands in `signoff/pending`: the bias block is not drawn, the kit's p-well
-diode is not simulated, and two rows of the sign-off command's own behaviour. None of them is a row
+diode is not simulated, the CI run time is over its aim, and two rows of the sign-off command's own
+behaviour. None of them is a row
 of the specification.
 
 ## 4. Tools and commands
@@ -187,8 +188,10 @@ printed in its CI log by `make test`. The whole of `.ci/run` took about 53 minut
 The sum is 13,017 s, over the 10,500 s aimed at so that CI fits its 120 minutes on a 2-core machine.
 The trim bench's 62 runs take 7,947 s, 128 s each against 101 s with only the core drawn, because
 every drawn block adds its extracted capacitance to each transient, and the model bench now makes
-five more transistor runs a corner for its LO and compression rows. On a 2-core machine the run is
-estimated at about 115 minutes, too close to the limit. This is not yet mended.
+five more transistor runs a corner for its LO and compression rows. On a 2-core machine the benches
+alone would take about 110 minutes, and the fault check's reruns of the model bench (844 s of wall
+time on 8 cores here) come on top, so CI would not fit its 120 minutes there. This is not yet mended
+and stands in `signoff/pending`.
 
 | Bench | Runs | Seconds |
 |---|---|---|
