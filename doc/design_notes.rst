@@ -228,7 +228,8 @@ Each failure below was met in block or whole-macro ngspice runs.
    648.9 ohm, and LVS, which adds strip lengths, matched. Fix: each load is two whole strips of
    w 1.41 and l 4.43 in parallel (649.1 ohm), placed A B B A, and ``tests/test_resistors.py`` checks
    every drawn resistor against its schematic device from the kit's model. The correct loads cost
-   the macro about 1.3 dB of gain (9.0 to 8.2 dB at tt, gain bench, extracted core).
+   the macro about 0.8 dB of gain (9.0 to 8.2 dB at tt, gain bench by signoff sim, extracted core
+   and schematic blocks).
 
 5.8 Split quad put 67 fF on each output
    The first 2 x 4 quad brought the lower row's drains to buses below the array and up to the load
