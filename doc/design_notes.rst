@@ -372,3 +372,27 @@ block drawn.
    The top-plate via landed 0.35 um from the bottom plate, channel via pads fell between stubs
    0.79 um apart, and a ring strap left a metal1 notch. Fix: the via lands 1.35 um clear, the pads
    sit over drain fingers, and the strap moved up 0.2 um.
+
+11. Run time
+============
+
+11.1 Trim code edges set the settling time
+   Each LO-only trim run raised its code pins in the first nanosecond, so the DAC's current was
+   still settling 25 ns later, 1.5 % low at code +31 on an ss die, and the runs waited 50 ns and
+   read 16 LO cycles. Fix: the trim deck holds the code from the operating point, as a trimmed
+   part does, which leaves under 0.1 % after 25 ns. The runs now settle 25 ns and read 8 cycles,
+   and the IF run settles 50 ns, where its sideband was within 0.01 % and its IF tone within
+   0.05 dB of the values after 600 ns. Every LO-only run takes half its former time, and the 15 ps
+   step stays, because 25 ps moved the sideband by 0.14 % and the IF tone between the core outputs
+   by 1.4 dB.
+
+11.2 Rounded stop time cut the window short
+   The shorter LO-only window ended at 34.685230 ns, and the stop time written with six digits fell
+   below it, so every tone read failed. Fix: the deck writes a stop time rounded up on a 10 fs
+   grid, and a unit test checks it against the window for both kinds of run.
+
+11.3 Model bench settled twice as long as its tones need
+   The model bench's core, stage and whole-chain runs waited 200 ns before their 500 ns window. At
+   tt, runs that wait 100 ns gave every model figure within 0.004 dB of the longer runs (output
+   1 dB point -10.112 against -10.113 dBm, gain error 0.092 against 0.089 dB) in 14 % less time.
+   Fix: 100 ns, as the gain and trim benches use.

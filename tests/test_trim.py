@@ -217,3 +217,21 @@ def test_search_never_measures_a_code_twice():
     assert code == 22
     assert len(calls) == len(set(calls)) == len(trace)
     assert calls[:3] == [16, -16, 0]
+
+
+@pytest.mark.parametrize("code, high", [(31, 5), (-32, 1), (-1, 6), (0, 0)])
+def test_code_holds_from_the_operating_point(tmp_path, code, high):
+    text, _, _ = trim.deck(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, code, False, tmp_path / "w.txt")
+    sources = [line for line in text.splitlines() if line.startswith("vcode")]
+    assert len(sources) == 6
+    assert "pwl" not in text
+    assert sum(line.endswith("{vdd}") for line in sources) == high
+
+
+@pytest.mark.parametrize("with_if", [False, True])
+def test_run_reaches_the_end_of_its_window(tmp_path, with_if):
+    text, settle, window = trim.deck(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, 3, with_if,
+                                     tmp_path / "w.txt")
+    stop = float(next(line for line in text.splitlines() if line.startswith("tran ")).split()[2])
+    assert stop >= settle + window
+    assert stop - (settle + window) < 1e-14

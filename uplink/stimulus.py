@@ -44,11 +44,16 @@ def intermediate(amplitude, offset=0.0):
             "rfloat if_mid 0 1g"]
 
 
-def code(value):
-    """Trim pins driven through 1 kohm, the ones rising in the first nanosecond."""
+def code(value, static=False):
+    """Trim pins driven through 1 kohm, the ones rising in the first nanosecond.
+
+    A static code holds its levels from the operating point on, as a part does
+    once the tester has written its trim.
+    """
+    high = "{vdd}" if static else "pwl(0 0 1n {vdd})"
     lines = []
     for index, bit in zip(range(CODE_WIDTH - 1, -1, -1), code_bits(value)):
-        lines.append(f"vcode{index} code{index}_drive 0 pwl(0 0 1n {{vdd}})" if bit else
+        lines.append(f"vcode{index} code{index}_drive 0 {high}" if bit else
                      f"vcode{index} code{index}_drive 0 0")
         lines.append(f"rcode{index} code{index}_drive code{index} 1k")
     return lines

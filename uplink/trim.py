@@ -15,9 +15,12 @@ CODES = 64
 OFFSET = 32
 F_RF = 836e6
 F_IF = 10e6
-LO_CYCLES = 16
-LO_SETTLE = 50e-9
-IF_SETTLE = 100e-9
+# The trim code holds from the operating point, so only the LO's start-up settles.
+# At code +31 on an ss die the tone read after 25 ns is within 0.1 % of its value
+# after 200 ns, and 8 cycles read the same tone as 16.
+LO_CYCLES = 8
+LO_SETTLE = 25e-9
+IF_SETTLE = 50e-9
 IF_WINDOW = 500e-9
 MAX_STEP = 15e-12
 IF_AVAILABLE_DBM = -20.0
@@ -87,13 +90,15 @@ def deck(header_path, netlist_path, root, code, with_if, output, source_offset=0
     settle = IF_SETTLE if with_if else LO_SETTLE
     window = IF_WINDOW if with_if else LO_CYCLES / f_lo
     code_bits(code)
+    # stop on a 10 fs grid above the window's end, so no rounding cuts it short
+    stop = math.ceil((settle + window) / 1e-14) * 1e-14
     amplitude = stimulus.if_amplitude(IF_AVAILABLE_DBM) if with_if else 0.0
     lines = [f"* trim {'sideband' if with_if else 'leakage'} run at code {code}",
              f".include {header_path}",
              f".include {netlist_path}",
              f".include {root}/circuits/upconverter.spice"]
     lines += stimulus.supply() + stimulus.lo(f_lo) + stimulus.intermediate(amplitude, source_offset)
-    lines += ["rload outp outn 100"] + stimulus.code(code)
+    lines += ["rload outp outn 100"] + stimulus.code(code, static=True)
     lines += [
         f"xmacro {stimulus.PINS} upconverter",
         ".control",
@@ -101,7 +106,7 @@ def deck(header_path, netlist_path, root, code, with_if, output, source_offset=0
         "set wr_singlescale",
         "set wr_vecnames",
         "save outp outn" + (" xmacro.core_outp xmacro.core_outn xmacro.lop xmacro.lon" if with_if else ""),
-        f"tran 5p {settle + window:.6g} {settle * 0.5:.6g} {MAX_STEP:.6g}",
+        f"tran 5p {stop:.12g} {settle * 0.5:.6g} {MAX_STEP:.6g}",
         "let vout = v(outp) - v(outn)",
     ]
     if with_if:
