@@ -43,18 +43,18 @@ set wr_singlescale
 set wr_vecnames
 save outp outn ifp ifn
 
-* 50 ns of settling and 16 LO cycles, as in the trim
-let stop = 50e-9 + 16 / 826e6
+* 25 ns of settling and 8 LO cycles, as in the trim. The window ends at
+* 34.68523 ns, and the stop is written rounded up because $& prints six digits.
 
 * code 0, IF at rest
-tran 5p $&stop 25n 15p
+tran 5p 34.686n 12.5n 15p
 let vout = v(outp) - v(outn)
 let pins = v(ifp) - v(ifn)
 wrdata offset_rest.txt vout pins
 
 * code 0, 4 mV at the source, about 2 mV at the pins
 alter vin dc = 4m
-tran 5p $&stop 25n 15p
+tran 5p 34.686n 12.5n 15p
 let vout = v(outp) - v(outn)
 let pins = v(ifp) - v(ifn)
 wrdata offset_step.txt vout pins
@@ -62,7 +62,7 @@ alter vin dc = 0
 
 * code -32
 alter vcode5 dc = $&vdd_bench
-tran 5p $&stop 25n 15p
+tran 5p 34.686n 12.5n 15p
 let vout = v(outp) - v(outn)
 let pins = v(ifp) - v(ifn)
 wrdata offset_low.txt vout pins
@@ -74,7 +74,7 @@ alter vcode3 dc = $&vdd_bench
 alter vcode2 dc = $&vdd_bench
 alter vcode1 dc = $&vdd_bench
 alter vcode0 dc = $&vdd_bench
-tran 5p $&stop 25n 15p
+tran 5p 34.686n 12.5n 15p
 let vout = v(outp) - v(outn)
 let pins = v(ifp) - v(ifn)
 wrdata offset_high.txt vout pins

@@ -396,3 +396,10 @@ block drawn.
    tt, runs that wait 100 ns gave every model figure within 0.004 dB of the longer runs (output
    1 dB point -10.112 against -10.113 dBm, gain error 0.092 against 0.089 dB) in 14 % less time.
    Fix: 100 ns, as the gain and trim benches use.
+
+11.4 Offset bench read as long a window as the trim
+   The offset bench already holds its code and source from the operating point, yet waited 50 ns
+   and read 16 LO cycles. Fix: 25 ns and 8 cycles, as in the trim. At tt on three samples the
+   offset moved by at most 0.002 mV and the span by 0.003 mV, in 36 % less time. The stop is
+   written as 34.686 ns, because ngspice's ``$&`` substitution prints six digits and cut the
+   window short on the first try.

@@ -11,8 +11,8 @@ import numpy as np
 from uplink import spectrum
 
 F_LO = 826e6
-SETTLE = 50e-9
-WINDOW = 16 / F_LO
+SETTLE = 25e-9
+WINDOW = 8 / F_LO
 RUNS = ("rest", "step", "low", "high")
 LEAST_STEP = 0.5e-3
 
