@@ -3,11 +3,23 @@
 * ----------------------------------------------------------------------------
 
 * ============================================================================
-* Beta-multiplier loop
+* Bias block
 * ============================================================================
-.subckt bias_gm_loop vdd vss en enb gate_out gate_in ngate vptat
+* The beta multiplier's two gate nets and the regulator's sense input are ports
+* of their own, so the loop and cmloop benches can break either loop at the
+* running operating point with each side keeping its own load. gate_out carries
+* the diode and every output mirror, gate_in the copy device alone. The top
+* level joins both breaks through bias_gm_closed, which holds no devices. The
+* beta multiplier is written inline, so the schematic is the same flat leaf as
+* the layout and its inner nets (ngate, rtop, kick) keep their names in the
+* extraction.
+.subckt bias_gm vdd vss en enb ib_balun ib_core ib_bleed ib_dac ib_outp ib_outn vptat gate_out gate_in vcm_sense vcm_if vb_lo vb_quad
 
-* pmos mirror
+* enable inverter
+Xinvp   enb      en       vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the enb port
+Xinvn   enb      en       vss   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* beta multiplier, pmos mirror
 Xpdiode gate_out gate_out vdd  vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; gm/ID 13 at 0.52 uA/um, L 1 for matching
 Xpcopy  ngate    gate_in  vdd  vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; same unit as Xpdiode
 
@@ -27,7 +39,7 @@ Xnk8    gate_out ngate    rtop vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 
 Xrtop   rtop     vptat    vss      sky130_fd_pr__res_high_po w=1.41 l=7.8 ; 2.1 kohm, sets 20 uA at tt
 Xrbot   vptat    vss      vss      sky130_fd_pr__res_high_po w=1.41 l=7.8 ; equal half for the vptat tap
 
-* enable
+* loop enable
 Xpoff   gate_out en       vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; overrides the diode
 Xnoff   ngate    enb      vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; overrides Xpcopy
 
@@ -38,24 +50,6 @@ Xsleak2 kick     ngate    leak vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as
 Xssense kick     ngate    vss  vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; Xnunit density, well above the pull-up
 Xskick  gate_out kick     vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; starts the loop within 30 ns at ss
 Xsoff   kick     enb      vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
-.ends bias_gm_loop
-
-* ============================================================================
-* Bias block
-* ============================================================================
-* The beta multiplier's two gate nets and the regulator's sense input are ports
-* of their own, so the loop and cmloop benches can break either loop at the
-* running operating point with each side keeping its own load. gate_out carries
-* the diode and every output mirror, gate_in the copy device alone. The top
-* level joins both breaks through bias_gm_closed, which holds no devices.
-.subckt bias_gm vdd vss en enb ib_balun ib_core ib_bleed ib_dac ib_outp ib_outn vptat gate_out gate_in vcm_sense vcm_if vb_lo vb_quad
-
-* enable inverter
-Xinvp   enb      en       vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the enb port
-Xinvn   enb      en       vss   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* reference loop, gate net joined
-Xloop   vdd vss en enb gate_out gate_in ngate vptat bias_gm_loop
 
 * output mirrors
 Xobalun ib_balun gate_out vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 1:1 with Xpdiode

@@ -55,12 +55,12 @@ Xlptat 0 vptat 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 .options method=gear
 
 .save v(en) v(vcm_if) v(ifp) v(bdp) v(vb_lo) v(vptat) v(enb) i(Vdd) i(Vmbalun) i(Vmcore) i(Vmdac) i(Vmoutp) i(Vmoutn) i(Vmbleed)
-.save @m.xbias.xloop.xpdiode.msky130_fd_pr__pfet_01v8[id]
+.save @m.xbias.xpdiode.msky130_fd_pr__pfet_01v8[id]
 
 .control
 set num_threads=1
 tran 2n 4u 0 2n
-let iref = @m.xbias.xloop.xpdiode.msky130_fd_pr__pfet_01v8[id]
+let iref = @m.xbias.xpdiode.msky130_fd_pr__pfet_01v8[id]
 let iout = i(Vmbalun)+i(Vmcore)+i(Vmdac)+i(Vmoutp)+i(Vmoutn)
 let idd = -i(Vdd)
 let vfin = v(vcm_if)[length(v(vcm_if))-1]
