@@ -2,8 +2,8 @@
 # ----------------------------------------------------------------------------
 # loop.sh   Runs the loop deck on the netlist under test
 # ----------------------------------------------------------------------------
-# The deck instantiates the inner loop subcircuit alone, which a plain deck bench
-# cannot bring in, so the netlist is included here.
+# The deck reads a net inside the bias block, so it runs on the netlist under
+# test included here rather than as a plain deck bench.
 set -e
 deck="$PWD/benches/loop.sp"
 cd "$SIGNOFF_DIR"

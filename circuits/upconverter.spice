@@ -29,24 +29,24 @@ xoutn  vdd vss en enb ib_outn core_outn outn output_stage
 * begin generated wires
 * Written by uplink/floorplan.py (make floorplan) from the drawn blocks; do not edit.
 Cwire_lo        lo        vss 7.1f ; 89 um
-Cwire_vb_lo     vb_lo     vss 16.9f ; 212 um
-Cwire_ib_balun  ib_balun  vss 27.5f ; 344 um
+Cwire_vb_lo     vb_lo     vss 11.3f ; 142 um
+Cwire_ib_balun  ib_balun  vss 27.2f ; 341 um
 Cwire_lop       lop       vss 15.2f ; 189 um
 Cwire_lon       lon       vss 15.2f ; 189 um
 Cwire_dacp      dacp      vss 10.9f ; 136 um
 Cwire_dacn      dacn      vss 10.9f ; 136 um
 Cwire_core_outp core_outp vss 7.8f ; 97 um
 Cwire_core_outn core_outn vss 7.8f ; 97 um
-Cwire_outp      outp      vss 3.3f ; 41 um
-Cwire_outn      outn      vss 3.3f ; 41 um
-Cwire_ib_core   ib_core   vss 36.2f ; 453 um
-Cwire_ib_bleed  ib_bleed  vss 26.2f ; 328 um
-Cwire_ib_dac    ib_dac    vss 43.6f ; 545 um
-Cwire_ib_outp   ib_outp   vss 25.1f ; 314 um
-Cwire_ib_outn   ib_outn   vss 25.1f ; 314 um
-Cwire_vptat     vptat     vss 40.8f ; 510 um
-Cwire_vcm_if    vcm_if    vss 36.2f ; 453 um
-Cwire_vb_quad   vb_quad   vss 27.7f ; 346 um
+Cwire_outp      outp      vss 4.1f ; 51 um
+Cwire_outn      outn      vss 4.1f ; 51 um
+Cwire_ib_core   ib_core   vss 33.6f ; 420 um
+Cwire_ib_bleed  ib_bleed  vss 21.5f ; 268 um
+Cwire_ib_dac    ib_dac    vss 43.7f ; 546 um
+Cwire_ib_outp   ib_outp   vss 27.7f ; 346 um
+Cwire_ib_outn   ib_outn   vss 27.7f ; 346 um
+Cwire_vptat     vptat     vss 30.0f ; 375 um
+Cwire_vcm_if    vcm_if    vss 28.6f ; 357 um
+Cwire_vb_quad   vb_quad   vss 18.7f ; 233 um
 * end generated wires
 
 .ends upconverter

@@ -399,11 +399,12 @@ def merged(below, above, extra=(), shared=False):
 # Resistor strips and capacitor plates
 # ----------------------------------------------------------------------------
 def nearest(channels, net, y):
+    """The channel whose bus of the net lies closest to height y."""
     candidates = [channel for channel in channels if channel.levels(net)]
     return min(candidates, key=lambda channel: abs(channel.bus_y(net, y) - y))
 
 
-def strip_end(layout, strip, side, net, x, channels):
+def strip_end(strip, side, net, x, channels):
     """A resistor end taken through via1 and via2 to the nearest bus of its net."""
     pad = strip.terminal(side)
     middle = (pad[1] + pad[3]) / 2
@@ -423,7 +424,7 @@ def strip_join(layout, net, first, second):
     return boxes[0]
 
 
-def ring_tie(layout, strip, x, channels):
+def ring_tie(strip, x, channels):
     ring = strip.strap("vss", None, -0.3, 0.3, x0=x - 0.25, x1=x + 0.25)
     nearest(channels, "vss", strip.y).drop("vss", ring, x)
 
@@ -447,7 +448,6 @@ def build():
                 matched.setdefault(name, []).append(device)
 
     # ---------------------------------------------------------------- channel contents
-    rows = [BETA_ROW, MISC_ROW, SINK_ROW, PASS_ROW] + ARRAY_ROWS
     names = ["low", "mid", "feed", "array_low", "array_high"]
     contents = {
         "low": merged(row_nets(BETA_ROW, "up"), row_nets(MISC_ROW, "down"), EXTRA_NETS["low"]),
@@ -476,6 +476,7 @@ def build():
     # ---------------------------------------------------------------- PMOS array
     height = cell["mirror"].height
     y += GAP
+    array_bottom = y
     for pair, name in ((ARRAY_ROWS[:2], "array_low"), (ARRAY_ROWS[2:], "array_high")):
         channels[name] = BusChannel(layout, y + height + ROW_GAP, contents[name])
         lower = row(layout, pair[0], y + height / 2, (None, channels[name]))
@@ -485,23 +486,26 @@ def build():
         devices += lower + upper
         record(lower + upper)
     array_top = y - GAP
-    pmos = [device for name, device in devices if device.y > pass_bottom]
-    nwell = (min(d.left for d in pmos), pass_bottom, max(d.right for d in pmos), array_top)
-    layout.top.add(gdstk.rectangle(nwell[:2], nwell[2:], *LAYER["nwell"]))
+    # The pass row's n-well keeps to the pass row's width, so the resistor
+    # column can stand beside it, under the wider rows of the array.
+    wells = []
+    for low, high in ((pass_bottom, array_bottom), (array_bottom, array_top)):
+        pmos = [device for _, device in devices if low < device.y < high]
+        wells.append((min(d.left for d in pmos), low, max(d.right for d in pmos), high))
+        layout.top.add(gdstk.rectangle(wells[-1][:2], wells[-1][2:], *LAYER["nwell"]))
     order = [channels[name] for name in names]
 
     # ---------------------------------------------------------------- resistor column
     rights = [device.right for _, device in devices if device.y < pass_bottom]
-    x = max(max(rights) + 1.0, nwell[2] + 2.0)
+    x = max(max(rights) + 1.0, wells[0][2] + 2.0)
     strips = {}
-    bottom = channels["low"].y
     for name, cell_name, upper_net, lower_net in LONG_STRIPS:
         strip_cell = cell[cell_name]
         x += -strip_cell.x0
         if name == "Xrqt":
             strips[name] = layout.place(cell_name, x, strips["Xrqh"].top - strip_cell.y1)
         else:
-            strips[name] = layout.place(cell_name, x, (bottom if name == "Xrqh" else 0.0) - strip_cell.y0)
+            strips[name] = layout.place(cell_name, x, -strip_cell.y0)
         x += strip_cell.x1 + STRIP_GAP
     pitch = cell["rhalf"].width + STRIP_GAP
     for name, cell_name, upper_net, lower_net, column, channel_name in SHORT_STRIPS:
@@ -517,9 +521,9 @@ def build():
     for name, _, upper_net, lower_net, *_ in LONG_STRIPS + SHORT_STRIPS:
         strip = strips[name]
         if upper_net != "qmid" and name != "Xrtop":
-            strip_end(layout, strip, "top", upper_net, strip.x - 0.8, order)
-        strip_end(layout, strip, "bottom", lower_net, strip.x + 0.8, order)
-        ring_tie(layout, strip, strip.x, order)
+            strip_end(strip, "top", upper_net, strip.x - 0.8, order)
+        strip_end(strip, "bottom", lower_net, strip.x + 0.8, order)
+        ring_tie(strip, strip.x, order)
 
     # ---------------------------------------------------------------- trunks and capacitors
     # Every net with more than one bus, and every capacitor plate, gets a metal3

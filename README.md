@@ -49,7 +49,7 @@ The blocks are listed below with their files.
 
 | Block | File | Contents |
 |---|---|---|
-| bias_gm | `circuits/bias_gm.spice`, not drawn | Weak-inversion beta multiplier (K = 8), start-up, enable, 20 uA mirrors and an 80 uA copy for the core, vptat tap, IF common-mode regulator, LO gate bias, quad gate bias; both loop breaks are pins |
+| bias_gm | `circuits/bias_gm.spice`, drawn by `layout/bias_gm.py` | Weak-inversion beta multiplier (K = 8), start-up, enable, 20 uA mirrors and an 80 uA copy for the core, vptat tap, IF common-mode regulator, LO gate bias, quad gate bias; both loop breaks are pins |
 | lo_balun | `circuits/lo_balun.spice`, drawn by `layout/lo_balun.py` | 50 ohm termination, splitter pair at 1.2 mA, limiter AC-coupled from the splitter's common mode at 2.0 mA, 2 pF coupling to the quad gates |
 | gilbert_core | `circuits/gilbert_core.spice`, drawn by `layout/gilbert_core.py` | IF terminations, IF pair (W 400, L 1), 2.0 mA tail from an 8-unit reference, two 0.5 mA PMOS bleeds, quad gate bias resistors, quad in halves, 650 ohm loads |
 | offset_dac | `circuits/offset_dac.spice`, drawn by `layout/offset_dac.py` | Replica transconductor driven by a divided diode voltage, replica drains cascoded to the IF pair's level, cascoded low-threshold load mirror, cells of 1 to 32 units and a fixed unit in one common-centroid array, one cascode a side |
