@@ -51,3 +51,13 @@ def test_worse_residual_leaves_less_offset_in_both_orders():
 def test_residual_at_the_limit_leaves_no_offset():
     with pytest.raises(datasheet.DatasheetError, match="no room"):
         datasheet.largest_source_offset(-29.5, 50.0)
+
+
+def test_netlist_kind_names_every_block_drawn_or_not():
+    drawn = "* merged\n* core, extracted by Magic\n.subckt core a b\n.ends\n* bias, extracted by the project\n.subckt bias a\n.ends\n"
+    assert datasheet.netlist_kind(drawn) == "extracted"
+    mixed = drawn.replace("* bias, extracted by the project\n", "")
+    assert datasheet.netlist_kind(mixed) == "extracted core; schematic bias"
+    assert datasheet.netlist_kind(".subckt core a b\n.ends\n") == "schematic"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.netlist_kind("* nothing here\n")

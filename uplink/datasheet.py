@@ -90,15 +90,28 @@ def limit_text(spec):
     return f"at most {spec['max']:g}"
 
 
+def netlist_kind(text):
+    """extracted where every block of a bench's netlist comes from Magic, schematic where none does."""
+    blocks = set(re.findall(r"^\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE))
+    drawn = set(re.findall(r"^\*\s+(\S+), extracted by (?:Magic|the project)", text, re.MULTILINE))
+    if not blocks:
+        raise DatasheetError("a bench netlist holds no subcircuit")
+    if blocks <= drawn:
+        return "extracted"
+    if not drawn & blocks:
+        return "schematic"
+    return "extracted " + ", ".join(sorted(drawn & blocks)) + "; schematic " + ", ".join(sorted(blocks - drawn))
+
+
 def netlist(spec, spec_folder):
-    """Model, or the netlist that the row's bench simulated: with the extracted core, or a schematic alone."""
+    """Model, or the netlist that the row's bench simulated."""
     bench = spec["figure"].split(".")[0]
     if bench == "model":
         return "model"
     netlists = sorted((spec_folder / bench).glob("*/cells.spice"))
     if not netlists:
         raise DatasheetError(f"the run has no netlist of the bench {bench}")
-    return "extracted" if ".subckt gilbert_core" in netlists[0].read_text() else "schematic"
+    return netlist_kind(netlists[0].read_text())
 
 
 CONDITIONS = ((re.compile(r" f_rf=(\d+)000000\.0"), r", \1 MHz"),

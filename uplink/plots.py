@@ -20,7 +20,7 @@ from matplotlib.patches import Patch
 from uplink import post, spectrum
 
 SPEC_FOLDER = Path("build/signoff/upconverter/spec")
-DRAWN_BLOCKS = ("gilbert_core", "lo_balun", "offset_dac", "output_stage")
+DRAWN_BLOCKS = ("bias_gm", "gilbert_core", "lo_balun", "offset_dac", "output_stage")
 LIMITS_FILE = Path("signoff/upconverter.limits.toml")
 
 F_RF          = (824e6, 836e6, 849e6)
@@ -375,7 +375,7 @@ def main():
         print(f"plots: {error}", file=sys.stderr)
         return 1
 
-    transistors = f"CI run on commit {commit}, extracted core, balun, DAC and output stages, bias schematic"
+    transistors = f"CI run on commit {commit}, every block extracted"
     out.mkdir(parents=True, exist_ok=True)
     plot_gain(out / "conversion_gain.png", gain, limits, transistors)
     plot_leakage(out / "carrier_leakage.png", leakage, limits, transistors)
