@@ -23,9 +23,9 @@ terminations, an NMOS IF pair with PMOS bleeds, the switching quad biased from v
 loads. Each output side is a common-source stage and a source follower with a 27 ohm
 back-termination. A constant-gm beta multiplier gives every block its current and makes the IF
 common mode, the LO gate bias and the quad gate bias. The offset DAC sinks a differential current
-from the IF pair's drains. The Gilbert core is drawn, and every figure of the whole macro below
-comes from its extracted layout with the other four blocks as schematics. The bias loop's
-stability is run on the bias block's schematic alone.
+from the IF pair's drains. Every block is drawn, and every transistor figure of the whole macro
+below comes from the five extracted layouts joined by the top level's wires, whose capacitance is
+estimated from the floorplan because the top level is not drawn yet.
 
 .. code-block:: text
 
@@ -118,13 +118,12 @@ samples. The same seed draws the same die at every corner.
 
 Every row of the specification is listed in the table below, with its limit and the least and
 greatest of its figures over the corners, RF frequencies and mismatch samples that the row
-covers. The Netlist column marks each figure as it was made. "Extracted core" means the whole
-macro on transistors with the Gilbert core taken from its extracted layout (Magic, capacitance
-only, with the parallel fingers of each device merged) and the other four blocks as schematics,
-which carry junction areas and estimated wire and well capacitance. "Schematic" means the bias
-block alone from its schematic. "Model" means the Verilog-A model of section 6, whose parameters
-come from block runs at the same corner in the same run. No figure in this datasheet comes from a
-schematic of the Gilbert core.
+covers. The Netlist column marks each figure as it was made. "Extracted" means the whole macro, or
+for the bias loop the bias block alone, on transistors with every block taken from its extracted
+layout (Magic, capacitance only, with the parallel fingers of each device merged and the p-well
+junction that Magic misses added), joined by the top level's estimated wires. "Model" means the
+Verilog-A model of section 6, whose parameters come from block runs at the same corner in the
+same run.
 
 .. begin generated characteristics
 
@@ -327,8 +326,8 @@ schematic of the Gilbert core.
 .. end generated characteristics
 
 A few conditions of these rows are worth stating. The common-mode loop's margin is the worst over a
-floating IF source and couplings of 1 nF, 470 pF, 220 pF and 100 pF a pin. The worst case was
-470 pF at tt and ss and 220 pF at ff, where 1 nF alone gave 63 to 68 degrees. The active current
+floating IF source and couplings of 1 nF, 1.5 nF and 2.2 nF a pin, the range that the pin table
+allows. The active current
 is held at tt only, and read 21.3 mA at ff, 1.9 V and 70 C in the same gain bench. The DAC span is
 held at tt only, where the code is found. The specification has no noise row, and no noise
 analysis of the macro was run.

@@ -306,6 +306,12 @@ stated, at ss and ff.
    gate nets out as pins, each with its own devices, and the bench breaks the loop between them on
    the block's own netlist.
 
+7.3 Core testbench fed the old tail reference
+   The core's testbench still fed 20 uA into ib after the tail reference became 8 units at
+   80 uA, so the tail carried 0.5 mA against the 1 mA of the two bleeds, the quad sources rose to
+   1.62 V and the bench read -80 dB of gain (``make blocks`` on the drawn bias block's merge).
+   Fix: 80 uA, which gives a 2.0 mA tail and 15.2 dB into the bench's 20 kohm loads.
+
 8. Offset DAC repair and layout
 ===============================
 
@@ -403,3 +409,47 @@ block drawn.
    offset moved by at most 0.002 mV and the span by 0.003 mV, in 36 % less time. The stop is
    written as 34.686 ns, because ngspice's ``$&`` substitution prints six digits and cut the
    window short on the first try.
+
+12. Bias block layout
+=====================
+
+12.1 A device cell named after a memory cell came out empty
+   Magic loaded ``pinv`` from the kit's SRAM macros instead of drawing the PMOS inverter device.
+   Fix: device cells take names that no library cell uses.
+
+12.2 Capacitor cells written twice
+   The shared cell loader and the capacitor helper both added the MIM cells to the library, and
+   KLayout refused the GDS. Fix: the loaded cells are handed to the capacitor helper.
+
+12.3 Mirror array channels 23 levels tall
+   Both rows of each mirror pair use the same nets, and a level for each row made each channel 23
+   levels tall, while one shared level let the two rows' stubs meet. Fix: the lower row drops from
+   the left half of each unit and the upper row from the right half, so one level a net serves both.
+
+12.4 Stubs of one net on one bus broke metal3 and via3 spacing
+   The drawing helper checks spacing between different nets only. Fix: stubs within 0.9 um share
+   one via3 and are joined in metal3, and same-net gaps under the spacing rule are filled on metal2
+   to metal4.
+
+12.5 Via1 enclosure on the W 0.42 PMOS cells
+   The metal2 band over their contacts was 0.30 um tall. Fix: 0.34 um.
+
+12.6 Two n-wells 0.4 um apart
+   The pass device's well, cut to its own width, ended 0.4 um from the mirror array's well. Fix:
+   the two wells merge.
+
+12.7 Capacitor tabs on the buses, resistor stubs crossing
+   A bottom-plate tab fell at a channel's height, and short resistor strips stacked in one column
+   crossed each other's stubs. Fix: every tab runs clear of the channels, each short strip stands
+   across the channel that holds both of its nets, and the long strips stand in columns of their
+   own.
+
+12.8 The pass device's probe lost its name
+   The extraction numbers its devices, so ``@m.xbias.xpass`` does not exist on the drawn block.
+   Fix: ``benches/cmloop.sh`` finds the device by its drain, gate and source nets and renames the
+   probe.
+
+12.9 Reference window missed ff
+   A first window of 15 to 25 uA for the block's own row missed ff, where the reference reads
+   26.8 uA because it moves with the resistor corner. Fix: 14 to 30 uA, about 2.5 uA outside the
+   extracted corners and above the 12 uA that every block needs.

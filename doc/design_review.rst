@@ -504,10 +504,12 @@ that covers it. Figures named "CI run" come from the CI run on commit 7dec9f3.
    * - 48
      - A flat bias block would remove both loop breaks.
      - serious
-     - bias_gm is one leaf with both loop breaks as pins, joined by ``bias_gm_closed`` at the top
-       level, which holds no devices. The block is not drawn yet.
-     - ``bias_loop_gain`` and ``if_cm_loop_phase_margin`` rows, on the schematic. The drawing
-       stays in ``signoff/pending``.
+     - bias_gm is one leaf, drawn flat by ``layout/bias_gm.py``, with both loop breaks as pins
+       (gate_out and gate_in, vcm_sense and vcm_if), joined by ``bias_gm_closed`` at the top
+       level, which holds no devices.
+     - ``bias_loop_gain`` and ``if_cm_loop_phase_margin`` rows on the extracted bias block, and the
+       block's own configuration ``signoff/bias_gm.toml`` (DRC, LVS, extraction and its reference
+       current).
    * - 49
      - A step window of 0.9 to 1.1 could not hold a code near the end of the range.
      - serious

@@ -9,7 +9,7 @@ Gilbert core testbench
 Vdd  vdd 0 {vdd}
 Ven  en_src 0 {vdd}
 Ren  en_src en 1k
-Ib   vdd ib 20u
+Ib   vdd ib 80u
 Ibl  ib_bleed 0 20u
 
 * ---------------------------------------------------------------- LO, 826 MHz

@@ -7,12 +7,12 @@ headline figure is carrier leakage of -30 dBc or better after a production trim 
 offset DAC.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices, sized from gm/ID tables that
-the project generates in ngspice. The Gilbert core, the LO balun, the offset DAC and the output
-stage are drawn, and every bench of the whole macro simulates their extracted netlists with the
-bias block as a schematic. The bias block is not drawn yet. The bias loop's stability bench runs the
-bias block's schematic alone. A Verilog-A model, whose parameters
-come from block runs at each corner, carries the output compression and the long records. The
-datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+the project generates in ngspice. Every block is drawn: the Gilbert core, the LO balun, the offset
+DAC, the output stage and the bias block each have a layout script, a sign-off configuration of
+their own and an extraction, and every bench of the whole macro simulates the five extracted
+netlists joined by the top level's estimated wires. The top level itself is not drawn yet. A
+Verilog-A model, whose parameters come from block runs at each corner, carries the output
+compression and the long records. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 The macro contains no logic. The trim code and the enable are static pins and the trim search runs
 on the tester, so no synthesis flow and no logic fault apply.
