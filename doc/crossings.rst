@@ -53,13 +53,15 @@ run it.
 ==========
 
 Each block's shortest bench was run once at each crossing by ``make crossings``
-on commit c46a773: the gain bench at 836 MHz (LO balun, Gilbert core and output
-stages), ``startup``, ``loop`` and ``cmloop`` (bias), ``offset`` (offset DAC) and
-``match`` (output stages). The Gilbert core is the extracted layout and the other
-blocks are schematics. The table below is the one that ``make crossings`` prints
-(``uplink/crossings.py``). The start-up figure is the worse of the 1 us and 100 us
-supply ramps, and the common-mode margin is the worst over a floating IF source
-and couplings of 100 pF to 1 nF a pin.
+on commit 7791b83, with every block taken from its extracted layout: the gain
+bench at 836 MHz (whole macro), ``startup``, ``loop`` and ``cmloop`` (bias),
+``offset`` (offset DAC) and ``match`` (output stages). The table below is the one
+that ``make crossings`` prints (``uplink/crossings.py``). The gain is the gain
+bench's last run at the crossing, with the IF source coupled by 1 nF a pin, which
+read 0.11 to 0.14 dB below the floating source at every crossing. The start-up
+figure is the worse of the 1 us and 100 us supply ramps, and the common-mode
+margin is the worst over a floating IF source and couplings of 1 nF, 1.5 nF and
+2.2 nF a pin.
 
 .. list-table::
    :header-rows: 1
@@ -75,51 +77,55 @@ and couplings of 100 pF to 1 nF a pin.
      - CM margin (deg)
      - DAC span (mV)
    * - ss_1v70_70C
-     - 8.221
-     - 0.3131
-     - 0.5698
-     - 15.04
-     - -20.42
-     - 19.21
-     - -8.215
-     - 58.51
-     - 17.9
+     - 5.559
+     - 0.3
+     - 0.5226
+     - 15.56
+     - -20.1
+     - 19.16
+     - -8.223
+     - 61.94
+     - 15.56
    * - ff_1v70_70C
-     - 8.14
-     - 0.3006
-     - 0.5286
-     - 20.4
-     - -19.82
-     - 26.2
-     - -7.911
-     - 59.46
-     - 19.29
+     - 4.393
+     - 0.2935
+     - 0.4713
+     - 19.94
+     - -20.8
+     - 26.02
+     - -7.904
+     - 65.95
+     - 15.62
    * - ff_1v90_0C_rc_high
-     - 9.972
-     - 0.2845
-     - 0.524
-     - 13.52
-     - -24.31
-     - 16.65
-     - -8.274
-     - 59.29
+     - 6.828
+     - 0.2689
+     - 0.502
+     - 12.93
+     - -22.87
+     - 16.55
+     - -8.264
+     - 62.41
      - 15.59
    * - ss_1v70_0C_rc_low
-     - 8.652
-     - 0.2669
-     - 0.4909
-     - 17.89
-     - -20.27
-     - 22.91
-     - -7.731
-     - 59.53
-     - 14.75
+     - 5.221
+     - 0.2593
+     - 0.4872
+     - 18.61
+     - -20.29
+     - 22.87
+     - -7.74
+     - 66.54
+     - 17.07
 
-Every crossing meets the limits of the rows that its benches carry. The DAC span
-is held to its limits at tt only, where the trim code is found; its values here
-follow temperature as described in the pending list (DAC step drift). The supply
-current of 20.4 mA at ff_1v70_70C is above 20 mA, but the specification states
-that limit at tt, 1.8 V and 27 C only (15.9 mA there).
+Every crossing meets the limits of the rows that its benches carry. The lowest
+gain is 4.39 dB at ff_1v70_70C. The DAC span is held to its limits at tt only,
+where the trim code is found, and stays inside them at every crossing here. The
+supply current of 19.9 mA at ff_1v70_70C is within 20 mA, a limit that the
+specification states at tt, 1.8 V and 27 C only. The same run also took the gain
+bench's row at 1.7 V and 70 C at the two crossings of other supply and
+temperature, which the table leaves out because they are not the crossing's own
+conditions. The lowest of them, ss with resistors and capacitors low at 1.7 V and
+70 C, read 3.96 dB.
 
 3. Failures met and mended
 ==========================
