@@ -62,7 +62,8 @@ if abs(cycles - floor(cycles + 0.5)) > 1e-3
 end
 let settle = 200e-9
 let stop = settle + window
-tran 5p $&stop 100n 15p
+* 25 ps steps read the gain at ff within 0.011 dB of 15 ps steps
+tran 5p $&stop 100n 25p
 
 let vout = v(outp) - v(outn)
 let core_cm = (v(xmacro.core_outp) + v(xmacro.core_outn)) / 2

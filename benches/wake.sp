@@ -46,7 +46,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outp outn
-tran 5p 3.1u 0 15p
+* 25 ps steps read the same wake time at ss as 15 ps steps
+tran 5p 3.1u 0 25p
 let vout = v(outp) - v(outn)
 wrdata wake.txt vout
 .endc

@@ -453,3 +453,16 @@ block drawn.
    A first window of 15 to 25 uA for the block's own row missed ff, where the reference reads
    26.8 uA because it moves with the resistor corner. Fix: 14 to 30 uA, about 2.5 uA outside the
    extracted corners and above the 12 uA that every block needs.
+
+11.5 The drawn macro still missed its run-time aim
+   With every block drawn, the CI run on commit 5fe26f0 summed 12,988 s of bench run time against
+   the 10,500 s aim, although the changes of 11.1 to 11.4 had cut each trim run by about a third:
+   this machine ran the unchanged gain and wake benches 18 to 30 % slower than the machine of the
+   run on commit 7dec9f3, and the extracted bias block itself ran a trim transient in 4.5 s against
+   5.5 s for its schematic. Fix: the runs whose tones are large take 25 ps steps (the trim's
+   sideband run, the gain bench and the wake bench), and the trim's LO-only runs settle 15 ns. On
+   the same dies 25 ps moved the gain at ff by 0.011 dB and the settled wake gain at ss by 0.017 dB,
+   left the wake time at 1.000 us, and moved the IF feedthrough by at most 0.12 dB. Every code was
+   found again, and the trimmed leakage moved by at most 0.6 dB on the dies above -54 dBc. On one
+   ss die at code 0 it read -53.96 against -57.51 dBc, a difference of -63.5 dBc of the sideband,
+   which is the LO's own start-up left after 15 ns.

@@ -13,7 +13,7 @@ from uplink import stimulus
 from uplink.modelbench import BenchError, read_card
 
 SIGNOFF_FOLDER = Path("build/signoff/upconverter")
-CONFIGURATIONS = ("gilbert_core", "lo_balun", "offset_dac", "output_stage", "upconverter")
+CONFIGURATIONS = ("bias_gm", "gilbert_core", "lo_balun", "offset_dac", "output_stage", "upconverter")
 LIMITS_FILE = Path("signoff/upconverter.limits.toml")
 CORNERS = ("tt_1v80_27C", "ss_1v70_0C", "ff_1v90_70C")
 MODEL_FIGURES = ("op1db_dbm", "ip1db_dbm", "model_gain_db", "transistor_gain_db", "gain_error_db",

@@ -16,13 +16,17 @@ OFFSET = 32
 F_RF = 836e6
 F_IF = 10e6
 # The trim code holds from the operating point, so only the LO's start-up settles.
-# At code +31 on an ss die the tone read after 25 ns is within 0.1 % of its value
+# At code +31 on an ss die the tone read after 15 ns is within 0.11 % of its value
 # after 200 ns, and 8 cycles read the same tone as 16.
 LO_CYCLES = 8
-LO_SETTLE = 25e-9
+LO_SETTLE = 15e-9
 IF_SETTLE = 50e-9
 IF_WINDOW = 500e-9
+
+# The LO-only runs read a small tone and keep 15 ps. The sideband run's tones are
+# large, and 25 ps moved the sideband by 0.14 % and the IF feedthrough by 0.01 dB.
 MAX_STEP = 15e-12
+IF_MAX_STEP = 25e-12
 IF_AVAILABLE_DBM = -20.0
 TESTER = {"process": "tt", "vdd": 1.8, "temp": 27.0}
 
@@ -106,7 +110,7 @@ def deck(header_path, netlist_path, root, code, with_if, output, source_offset=0
         "set wr_singlescale",
         "set wr_vecnames",
         "save outp outn" + (" xmacro.core_outp xmacro.core_outn xmacro.lop xmacro.lon" if with_if else ""),
-        f"tran 5p {stop:.12g} {settle * 0.5:.6g} {MAX_STEP:.6g}",
+        f"tran 5p {stop:.12g} {settle * 0.5:.6g} {IF_MAX_STEP if with_if else MAX_STEP:.6g}",
         "let vout = v(outp) - v(outn)",
     ]
     if with_if:
