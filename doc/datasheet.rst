@@ -328,7 +328,7 @@ same run.
 A few conditions of these rows are worth stating. The common-mode loop's margin is the worst over a
 floating IF source and couplings of 1 nF, 1.5 nF and 2.2 nF a pin, the range that the pin table
 allows. The active current
-is held at tt only, and read 21.3 mA at ff, 1.9 V and 70 C in the same gain bench. The DAC span is
+is held at tt only, and read {FF_IDD} mA at ff, 1.9 V and 70 C in the same gain bench. The DAC span is
 held at tt only, where the code is found. The specification has no noise row, and no noise
 analysis of the macro was run.
 
@@ -707,29 +707,30 @@ a voltage gain into the impedance with which the bench loads the core, not as a 
 with the core's own output impedance. It carries no noise, no frequency response in its signal
 path, no IF feedthrough, and no mismatch. Its dependence on the LO level, through the switching
 function and the quadrature term, was not compared with transistors. ``supply_current_standby``
-comes from a 200 ns run with en low from the start and no LO, so it reads 2.8 nA at ff where the
-standby row, after a falling edge of en with the LO applied, reads 18.8 nA.
+comes from a 200 ns run with en low from the start and no LO, so it reads {MODEL_STANDBY} at ff where the
+standby row, after a falling edge of en with the LO applied, reads {STANDBY_NA}.
 
 7. Trim procedure
 =================
 
 The trim runs on the tester at 1.8 V and 27 C with the LO applied and the IF pins at rest behind
-their source. Each measurement is the LO tone at the output, read as a complex amplitude over a
-whole number of LO cycles. The tester first measures codes -16 and +16, which give the DAC's axis,
-and orients it so that the leakage projected on it rises with the code. Starting from code -32 in
-offset binary, it tries each bit from the MSB down and keeps the bit while the projection at the
-trial code is still negative. It then measures the neighbour of the final code and keeps the one
-of the two with the smaller leakage. That is nine measurements. The code is written to code5 to
-code0 and held over supply and temperature.
+their source. Each measurement is the LO tone at the output, read as a complex amplitude over 8 LO
+cycles after 15 ns, with the code held on its pins from the start. The tester first measures codes
+-16 and +16, which give the DAC's axis, and orients it so that the leakage projected on it rises
+with the code. Starting from code -32 in offset binary, it tries each bit from the MSB down and
+keeps the bit while the projection at the trial code is still negative. It then measures the
+neighbour of the final code, if that code was not measured yet, and keeps the one of the two with
+the smaller leakage. No code is measured twice, so a die takes seven or eight measurements. The
+code is written to code5 to code0 and held over supply and temperature.
 
 The trim bench (``uplink/trim.py``) runs this search on each die at tt, then applies the held code
 at the corner under test. It prints the trimmed leakage, the leakage at code 0, and the parts of
 the trimmed residual in phase with the corner's own DAC axis and in quadrature with it. The leakage
 in dBc is taken over the die's own upper sideband from one run with the gain bench's stimulus at
-the held code, because benches share no results. At ff that sideband's gain reads 8.01 to 8.84 dB
-over the dies against 8.45 dB for the gain bench's die without mismatch. The table
-below gives the worst of each part, the DAC step at the corner over the tester's for the same die,
-and the loss from holding the tester's code against the code that the corner would choose.
+the held code, because benches share no results. At ff that sideband's gain reads {FF_TRIM_GAIN}
+over the dies against {FF_GAIN} dB for the gain bench's die without mismatch. The table below gives
+the worst of each part, the DAC step at the corner over the tester's for the same die, and the
+loss from holding the tester's code against the code that the corner would choose.
 
 .. begin generated trim
 
@@ -821,28 +822,69 @@ falling edge of en with the LO applied. Both are rows of section 4.
 9. Layout
 =========
 
-Only the Gilbert core is drawn, by ``layout/gilbert_core.py``, which places the kit's Magic device
-cells with gdstk. The IF pair is two devices of four units each in an ABBA/BAAB array with
-dummies, in its own p-well over deep n-well. The quad is four devices whose pairs share one
-centroid, and the loads are interdigitated. dacp and dacn are routed as a matched pair, and so are
-lop and lon. The LO lines reach the two quad columns as mirror images on the same levels but do
-not cross, which section 12 lists as open.
+Every block is drawn by a short gdstk script in ``layout/`` that places the kit's Magic device
+cells and joins them with metal2 straps, metal3 stubs and metal4 buses in channels between the
+rows. Each block has a sign-off configuration of its own, in which it had zero DRC errors in Magic
+and in the kit's KLayout deck and matched its schematic in netgen in the {RUN}. Its extraction
+(Magic, capacitance only) is what every bench of the macro simulates, with the parallel fingers of
+each device merged and the p-well junction that Magic misses added from the layout's list of wells.
+Every drawn resistor equals its schematic device's resistance with its end contacts within 2 %,
+from the kit's model (``tests/test_resistors.py``). The matching of each block is listed below.
+
+.. list-table:: Drawn blocks, areas from LVS in the {RUN}
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - Block
+     - Area
+     - Matching
+   * - gilbert_core
+     - {AREA_gilbert_core} um2
+     - IF pair in an ABBA/BAAB array with dummies in its own p-well over deep n-well, each quad
+       device split into halves in a 2 x 4 array with the LO lines crossed, loads interdigitated,
+       dacp and dacn and lop and lon routed as matched pairs
+   * - lo_balun
+     - {AREA_lo_balun} um2
+     - one column that is its own mirror image with the two sides of each pair exchanged, the
+       splitter and limiter pairs over deep n-well, the grounded gate's capacitor beside its gate
+   * - offset_dac
+     - {AREA_offset_dac} um2
+     - binary cells of unit devices in one common-centroid array with dummies, bit 5 at both ends,
+       the replica pair over deep n-well, the two cascodes and bus lines mirrored
+   * - output_stage
+     - {AREA_output_stage} um2, drawn once and used twice
+     - follower in its isolated p-well over deep n-well, sink and common-source devices about a
+       central replica, back-termination strips under the output bus
+   * - bias_gm
+     - {AREA_bias_gm} um2
+     - the 1 : 8 pair in one row (dummy, four K units, the unit, four K units, dummy), every mirror
+       of the reference in one array of 4 rows of 8 units with a dummy at each row end, each
+       mirror's units point-symmetric about the array's centre
+
+.. figure:: plots/bias_gm_layout.png
+
+   The drawn bias block.
 
 .. figure:: plots/gilbert_core_layout.png
 
    The drawn Gilbert core.
 
-The core measures 101.6 by 148.7 um, 15,110 um2. In the CI run it had no DRC error in Magic or in
-the kit's KLayout deck and matched its schematic in netgen. The sign-off DRC ran no antenna rules,
-and no density rules on this cell. Its extracted capacitance of dacp against dacn, and of lop
-against lon, agrees net by net within 0.5 fF (``make record-core-caps`` on commit aafb8e3, which
-draws the core as the CI run did).
+.. figure:: plots/lo_balun_layout.png
 
-The whole macro is estimated at about 54,200 um2 (``make area`` on commit aafb8e3). The estimate
-packs every transistor and resistor of the four undrawn blocks as densely as the drawn core packs
-its own, 4.26 times their device area, and adds the MIM capacitors at 1.2 times their plate area
-for their spacing. The packed devices of the four blocks make 39% of the estimate, the MIM
-capacitors of the bias block and the balun (14,100 um2 of plate) 31%, and the drawn core 28%.
+   The drawn LO balun.
+
+.. figure:: plots/offset_dac_layout.png
+
+   The drawn offset DAC.
+
+.. figure:: plots/output_stage_layout.png
+
+   The drawn output stage.
+
+The top level is not drawn yet. Its nets between blocks are capacitors in ``circuits/upconverter.spice``,
+sized by ``uplink/floorplan.py`` from the blocks' drawn outlines and pins, and the macro's area is
+the floorplan's, {FLOOR_W} by {FLOOR_H} um or {FLOOR_A} um2 (``make floorplan`` on commit {COMMIT}).
+The sign-off DRC ran no antenna rules, and no antenna check of the blocks was run.
 
 10. Crossings
 =============
@@ -850,24 +892,22 @@ capacitors of the bias block and the balun (14,100 um2 of plate) 31%, and the dr
 Besides the three sign-off corners, each block's shortest bench was run once at four crossings of
 the operating ranges: ss and ff at 1.7 V and 70 C, ff at 1.9 V and 0 C with resistors and
 capacitors high, and ss at 1.7 V and 0 C with them low (``make crossings``, configuration
-``crossings/crossings.toml``, on commit c46a773, extracted core). Every crossing met the limits of
-the rows that its benches carry, with one exception that the specification allows. The DAC span
-read 17.9 mV at ss, 1.7 V and 70 C and 19.3 mV at ff, 1.7 V and 70 C, above 17.6 mV, but that row
-is held at tt only, where the code is found. The conversion gain at 836 MHz read 8.14 to 9.97 dB, the IF pair
-kept 0.267 to 0.313 V across it at the LO crossing, and the common-mode loop kept 58.5 to 59.5
-degrees of margin. The supply current at ff, 1.7 V and 70 C read 20.4 mA, above the 20 mA that
-the specification states at tt, 1.8 V and 27 C only. The figures, and the two failures that the
-first crossing run found and that were mended, are in the crossings record (Up-converter
-crossings, sections 2 and 3).
+``crossings/crossings.toml``, on commit 7791b83, every block extracted). Every crossing met the
+limits of the rows that its benches carry. The conversion gain at 836 MHz with the IF source
+coupled by 1 nF a pin read 4.39 to 6.83 dB, the lowest at ff, 1.7 V and 70 C, and the IF pair kept
+0.259 to 0.300 V across it at the LO crossing. The common-mode loop kept 61.9 to 66.5 degrees of
+margin, and the DAC span read 15.6 to 17.1 mV. The supply current at ff, 1.7 V and 70 C read
+19.9 mA. The figures, and the two failures that an earlier crossing run found and that were mended,
+are in the crossings record (Up-converter crossings, sections 2 and 3).
 
 11. Verification
 ================
 
-``make test`` builds the model, draws and extracts the core, runs the unit tests, and then runs
-the sign-off command ``signoff run`` on ``signoff/gilbert_core.toml`` (the drawn core's DRC, LVS,
-extraction and tail current) and ``signoff/upconverter.toml`` (every row of section 4). Only a
-run whose last line is SIGNOFF PASS is signed off. The sign-off command plants each fault below in
-a copy of the project and reruns the check that must catch it.
+``make test`` builds the model, draws and extracts every block, runs the unit tests, and then runs
+the sign-off command ``signoff run`` on the configuration of each drawn block (its DRC, LVS,
+extraction and its row on the block alone) and on ``signoff/upconverter.toml`` (every row of
+section 4). Only a run whose last line is SIGNOFF PASS is signed off. The sign-off command plants
+each fault below in a copy of the project and reruns the check that must catch it.
 
 .. begin generated faults
 
@@ -910,26 +950,20 @@ a copy of the project and reruns the check that must catch it.
 
 .. end generated faults
 
-Except for the crossings of section 10, the area and capacitance match of section 9 and the model
-records of section 6.3, which name their own runs, the figures of this datasheet come from one run
-of ``.ci/run`` in a fresh clone of commit 554ccca
-with an empty HOME, on 8 cores. It exited 0 after 29 minutes and 43 seconds of wall time, within
-the 30 minutes aimed at. Of that, the macro's rows took 21 minutes and the fault check, which
-reruns the model bench at the three corners with the follower sink halved, took 7 minutes. The
-model bench took 1,238 s of single-thread run time for its three corners against the 720 s
-planned. Each corner takes 15 transistor-level runs and 36 short runs of the model. The three core
-runs and two whole-macro runs of 41 to 47 s each, and the six output-stage runs of 16 to 19 s,
-dominate. A second whole run of ``.ci/run`` on commit 1d99690, whose changes are documents and
-scripts outside the test, gave the same figure in every row and took 32 minutes and 9 seconds,
-longer than the 30 minutes aimed at, with 8% more bench run time for the same runs.
+Except for the crossings of section 10 and the model records of section 6.3, which name their own
+runs, the figures of this datasheet come from the {RUN}, one run of ``.ci/run`` in a fresh clone
+with an empty HOME, on 8 cores. It exited 0 after {WALL} of wall time. The bench run times, the
+span of each single-thread run's folder summed over the runs of each bench, are listed below as
+``make test`` prints them (``uplink/cputime.py``). Their sum of {SUM} s is {SUMVERDICT} the
+10,500 s that keeps CI inside 120 minutes on a 2-core machine.
+
+{CPUTABLE}
 
 12. Open items
 ==============
 
 The items below stand in ``signoff/pending``, which CI prints. None of them is a row of the
-specification. The DAC step drift and the p-well junctions are findings of the design review that
-are not yet closed, and the LO line crossing is a part of the planned layout not yet drawn. The last
-item was added after the CI run, from that run's sign-off table.
+specification.
 
 .. list-table::
    :header-rows: 1
@@ -938,21 +972,18 @@ item was added after the CI run, from that run's sign-off table.
    * - Item
      - State
    * - DAC step drift
-     - The DAC step at ss and ff differs from the tester's step for the same die by more than the
-       0.15 that the plan allows (section 7 gives the figures). The cause is the unequal drain
-       levels of the DAC's replica pair, and a cascode does not fit at ss. Every trimmed die still
-       meets the leakage row.
+     - The DAC step at each corner over the tester's step for the same die reads {DRIFT_FF} at ff
+       and {DRIFT_SS} at ss in the {RUN}, outside the 0.95 to 1.05 that the plan asks. Every
+       trimmed die still meets the leakage row, and so does the run with 12 mV in the source.
    * - P-well junctions
-     - Every p-well outside the drawn core keeps an estimated junction capacitor, because the kit's
-       pw2dn diode stalled the transients in which it was tried.
-   * - LO line crossing
-     - The LO lines of the drawn core mirror each other but do not cross. Each quad device would
-       have to be split into halves in a 2 x 4 array.
-   * - Repeated search codes
-     - The tester's search measures one of codes -16 and +16 a second time, and its ninth run can
-       repeat a code, so a die takes nine transients where seven or eight distinct codes give the
-       same choice. This costs test time only.
+     - Every drawn block takes its p-well capacitance from extraction, with the part that Magic
+       misses added as an estimate, because the kit's pw2dn diode stalled the whole-macro
+       transient in which it was tried.
+   * - Series resistor ends
+     - LVS adds the lengths of series resistor strips and ignores their end contacts, so the
+       project's own resistor test stands in for it.
    * - Sign-off table
      - For the printed row ``carrier_leakage_untrimmed``, which has no limit, the sign-off command's
        own table gives the first sample's value as the worst. The row gates nothing, and the table
        of section 4 shows no worst for it.
+{RUNTIME_ITEM}

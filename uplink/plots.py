@@ -327,11 +327,11 @@ def plot_layout(path, name, layout, footer):
     shapes, box = layout
     figure, axes = new_figure((5.6, 6.0))
     handles = []
-    for name, _, _, colour in LAYERS:
-        if name not in shapes:
+    for layer, _, _, colour in LAYERS:
+        if layer not in shapes:
             continue
-        axes.add_collection(PolyCollection(shapes[name], facecolors=colour, edgecolors="none", alpha=0.55))
-        handles.append(Patch(facecolor=colour, alpha=0.55, label=name))
+        axes.add_collection(PolyCollection(shapes[layer], facecolors=colour, edgecolors="none", alpha=0.55))
+        handles.append(Patch(facecolor=colour, alpha=0.55, label=layer))
     (left, bottom), (right, top) = box
     width, height = right - left, top - bottom
     axes.set_xlim(left, right)
