@@ -127,9 +127,9 @@ same run.
 
 .. begin generated characteristics
 
-.. Written by uplink/datasheet.py from the sign-off table of the CI run on commit 7dec9f3; do not edit.
+.. Written by uplink/datasheet.py from the sign-off table of the CI run on commit 3201164; do not edit.
 
-.. list-table:: Electrical characteristics, CI run on commit 7dec9f3
+.. list-table:: Electrical characteristics, CI run on commit 3201164
    :header-rows: 1
    :widths: 12 30 7 9 7 7 12 8 8
 
@@ -146,8 +146,8 @@ same run.
      - Conversion gain, upper sideband over available IF power, 100 ohm differential load, transistors with the extracted core
      - binding
      - at least 3 dB
-     - 4.676
-     - 6.63
+     - 4.648
+     - 6.639
      - ff_1v90_70C, 849 MHz
      - extracted
      - met
@@ -155,17 +155,17 @@ same run.
      - LO leakage over the upper sideband at 836 MHz, code set at tt, 1.8 V, 27 C and held
      - binding
      - at most -30 dBc
-     - -79.268
-     - -44.493
-     - ff_1v90_70C, sample 18
+     - -59.695
+     - -44.816
+     - ss_1v70_0C, sample 4
      - extracted
      - met
    * - ``wake_time``
      - Enable to output within 1 dB of settled, bias starting from zero
      - binding
      - at most 2 us
-     - 0.5
-     - 0.9
+     - 0.6
+     - 1
      - ss_1v70_0C
      - extracted
      - met
@@ -173,8 +173,8 @@ same run.
      - Supply current with enable low
      - binding
      - at most 2 uA
-     - 0.041904
-     - 0.041904
+     - 0.044197
+     - 0.044197
      - ff_1v90_70C
      - extracted
      - met
@@ -191,8 +191,8 @@ same run.
      - Output return loss of outp against 50 ohm, worst over 824 to 849 MHz
      - binding
      - at most -10 dB
-     - -23.658
-     - -20.356
+     - -23.669
+     - -20.386
      - ff_1v90_70C
      - extracted
      - met
@@ -200,8 +200,8 @@ same run.
      - Output return loss of outn against 50 ohm, worst over 824 to 849 MHz
      - binding
      - at most -10 dB
-     - -23.659
-     - -20.356
+     - -23.669
+     - -20.386
      - ff_1v90_70C
      - extracted
      - met
@@ -209,8 +209,8 @@ same run.
      - Output 1 dB compression of the upper sideband into 100 ohm differential, model
      - binding
      - at least -12 dBm
-     - -10.113
-     - -6.212
+     - -10.116
+     - -6.25
      - tt_1v80_27C
      - model
      - met
@@ -218,8 +218,8 @@ same run.
      - Whole circuit on transistors, conversion gain at 836 MHz
      - binding
      - at least 3 dB
-     - 5.854
-     - 5.854
+     - 5.846
+     - 5.846
      - tt_1v80_27C, 836 MHz
      - extracted
      - met
@@ -227,8 +227,8 @@ same run.
      - Whole circuit on transistors, conversion gain at 836 MHz at 1.7 V and 70 C
      - binding
      - at least 3 dB
-     - 4.549
-     - 5.651
+     - 4.518
+     - 5.65
      - ff_1v90_70C, 836 MHz, 1.7 V, 70 C
      - extracted
      - met
@@ -236,8 +236,8 @@ same run.
      - Whole circuit on transistors, conversion gain at 836 MHz once settled after enable from zero bias
      - binding
      - at least 3 dB
-     - 4.694
-     - 6.574
+     - 4.666
+     - 6.581
      - ff_1v90_70C
      - extracted
      - met
@@ -245,8 +245,8 @@ same run.
      - Beta-multiplier reference current after a supply ramp from zero with enable high
      - binding
      - at least 5 uA
-     - 16.383
-     - 26.673
+     - 16.424
+     - 26.619
      - ss_1v70_0C, 1 us ramp
      - extracted
      - met
@@ -254,17 +254,17 @@ same run.
      - Peak magnitude of the beta-multiplier loop gain, loop broken at the mirror gate
      - binding
      - at most -3 dB
-     - -8.0979
-     - -7.972
+     - -8.1083
+     - -7.9643
      - ff_1v90_70C
-     - schematic
+     - extracted
      - met
    * - ``if_cm_loop_phase_margin``
      - Phase margin of the IF common-mode regulator loop, worst of a floating IF source and one AC-coupled by 1 nF a pin
      - binding
      - at least 45 deg
-     - 63.199
-     - 68.363
+     - 62.103
+     - 66.573
      - ss_1v70_0C
      - extracted
      - met
@@ -272,8 +272,8 @@ same run.
      - Model conversion gain against the transistors at 836 MHz, magnitude of the difference
      - binding
      - at most 1 dB
-     - 0.051
-     - 0.089
+     - 0.056
+     - 0.093
      - tt_1v80_27C
      - model
      - met
@@ -281,8 +281,8 @@ same run.
      - Input-referred offset of the IF pair before trim, sigma of 20 samples at tt
      - binding
      - at most 2 mV
-     - 0.31029
-     - 0.31029
+     - 0.22684
+     - 0.22684
      - tt_1v80_27C, sigma of 20 samples
      - extracted
      - met
@@ -290,8 +290,8 @@ same run.
      - Input-referred span of the offset DAC from code -32 to +31, about 16 mV
      - binding
      - 14.4 to 17.6 mV
-     - 16.058
-     - 16.058
+     - 16.054
+     - 16.054
      - tt_1v80_27C
      - extracted
      - met
@@ -299,8 +299,8 @@ same run.
      - LO leakage over the upper sideband at 836 MHz with code 0, printed beside the trimmed value
      - printed
      - none
-     - -64.785
-     - -31.641
+     - -59.695
+     - -29.407
      - -
      - extracted
      - printed
@@ -308,18 +308,18 @@ same run.
      - LO leakage after trim, stretch goal
      - stretch
      - at most -40 dBc
-     - -79.268
-     - -44.493
-     - ff_1v90_70C, sample 18
+     - -59.695
+     - -44.816
+     - ss_1v70_0C, sample 4
      - extracted
      - met (stretch)
    * - ``if_feedthrough``
      - IF tone at the output over the upper sideband, stretch goal
      - stretch
      - at most -30 dBc
-     - -44.856
-     - -33.619
-     - ss_1v70_0C, sample 16
+     - -46.004
+     - -32.671
+     - ss_1v70_0C, sample 20
      - extracted
      - met (stretch)
 
@@ -328,7 +328,7 @@ same run.
 A few conditions of these rows are worth stating. The common-mode loop's margin is the worst over a
 floating IF source and couplings of 1 nF, 1.5 nF and 2.2 nF a pin, the range that the pin table
 allows. The active current
-is held at tt only, and read {FF_IDD} mA at ff, 1.9 V and 70 C in the same gain bench. The DAC span is
+is held at tt only, and read 20.69 mA at ff, 1.9 V and 70 C in the same gain bench. The DAC span is
 held at tt only, where the code is found. The specification has no noise row, and no noise
 analysis of the macro was run.
 
@@ -428,9 +428,9 @@ the parameters at each corner.
 
 .. begin generated model
 
-.. Written by uplink/datasheet.py from the model bench folders of the CI run on commit 7dec9f3; do not edit.
+.. Written by uplink/datasheet.py from the model bench folders of the CI run on commit 3201164; do not edit.
 
-.. list-table:: Model bench figures, CI run on commit 7dec9f3
+.. list-table:: Model bench figures, CI run on commit 3201164
    :header-rows: 1
    :widths: 30 12 12 12
 
@@ -439,31 +439,31 @@ the parameters at each corner.
      - ss_1v70_0C
      - ff_1v90_70C
    * - op1db_dbm
-     - -10.113
-     - -9.070
-     - -6.212
+     - -10.116
+     - -9.050
+     - -6.250
    * - ip1db_dbm
-     - -15.458
-     - -14.870
-     - -10.152
+     - -15.466
+     - -14.881
+     - -10.175
    * - model_gain_db
-     - 5.944
-     - 6.618
-     - 4.794
+     - 5.948
+     - 6.648
+     - 4.778
    * - transistor_gain_db
-     - 5.855
-     - 6.567
-     - 4.721
+     - 5.856
+     - 6.592
+     - 4.704
    * - gain_error_db
-     - 0.089
-     - 0.051
-     - 0.073
+     - 0.093
+     - 0.056
+     - 0.074
    * - transistor_compression_at_model_ip1db_db
-     - 0.179
-     - 0.612
-     - 0.552
+     - 0.180
+     - 0.613
+     - 0.554
 
-.. list-table:: Model parameters from the block runs, CI run on commit 7dec9f3
+.. list-table:: Model parameters from the block runs, CI run on commit 3201164
    :header-rows: 1
    :widths: 30 8 12 12 12
 
@@ -475,28 +475,28 @@ the parameters at each corner.
    * - ``supply_current_active``
      - A
      - 0.016217
-     - 0.013585
-     - 0.020696
+     - 0.01362
+     - 0.020652
    * - ``supply_current_standby``
      - A
-     - 3.4021e-10
-     - 1.2128e-10
-     - 1.7126e-08
+     - 3.2689e-10
+     - 1.0932e-10
+     - 1.7019e-08
    * - ``lo_input_resistance``
      - ohm
      - 49.651
-     - 55.707
-     - 43.46
+     - 55.706
+     - 43.461
    * - ``lo_input_capacitance``
      - F
-     - 1.4445e-13
-     - 1.4379e-13
-     - 1.4645e-13
+     - 1.4444e-13
+     - 1.4381e-13
+     - 1.464e-13
    * - ``lo_switching_voltage``
      - V
-     - 0.038208
-     - 0.036082
-     - 0.038065
+     - 0.038223
+     - 0.036055
+     - 0.038147
    * - ``lo_frequency``
      - Hz
      - 8.26e+08
@@ -505,7 +505,7 @@ the parameters at each corner.
    * - ``lo_nominal_amplitude``
      - V
      - 0.099582
-     - 0.10533
+     - 0.10532
      - 0.092941
    * - ``if_input_resistance``
      - ohm
@@ -514,29 +514,29 @@ the parameters at each corner.
      - 43.677
    * - ``if_input_capacitance``
      - F
-     - 2.7673e-12
-     - 2.7644e-12
-     - 2.7654e-12
+     - 2.7672e-12
+     - 2.7643e-12
+     - 2.7653e-12
    * - ``if_common_mode``
      - V
      - 1.0207
-     - 1.0038
-     - 1.0571
+     - 1.0046
+     - 1.0562
    * - ``core_conversion_gain``
      - V/V
-     - 4.2864
-     - 4.119
-     - 4.0029
+     - 4.2889
+     - 4.1276
+     - 4.0008
    * - ``switching_fundamental``
      - 1
-     - 1.1838
-     - 1.2033
-     - 1.1703
+     - 1.1837
+     - 1.2034
+     - 1.1698
    * - ``if_linear_range``
      - V
-     - 0.24344
-     - 0.10287
-     - 0.5852
+     - 0.24299
+     - 0.10286
+     - 0.58056
    * - ``if_limiter_smoothness``
      - 1
      - 0.75
@@ -544,29 +544,29 @@ the parameters at each corner.
      - 0.75
    * - ``offset_voltage``
      - V
-     - -7.0547e-06
-     - 1.1344e-05
-     - -2.0313e-05
+     - -7.0439e-06
+     - 1.1375e-05
+     - -2.0395e-05
    * - ``dac_step_voltage``
      - V
-     - 0.00024634
-     - 0.0002644
-     - 0.00024798
+     - 0.00024629
+     - 0.0002645
+     - 0.00024781
    * - ``leakage_quadrature``
      - V
-     - -7.7289e-05
-     - -4.4517e-05
-     - -0.00011034
+     - -7.5115e-05
+     - -4.2958e-05
+     - -0.00010781
    * - ``stage_gain``
      - V/V
-     - 0.96898
-     - 1.0643
-     - 0.87542
+     - 0.96904
+     - 1.0655
+     - 0.87462
    * - ``stage_output_limit``
      - V
-     - 0.89635
-     - 0.71021
-     - 1.8749
+     - 0.8969
+     - 0.71022
+     - 1.8753
    * - ``stage_limiter_smoothness``
      - 1
      - 1.5
@@ -575,13 +575,13 @@ the parameters at each corner.
    * - ``output_resistance``
      - ohm
      - 49.841
-     - 56.087
-     - 42.617
+     - 56.045
+     - 42.645
    * - ``output_common_mode``
      - V
-     - 0.68397
-     - 0.55654
-     - 0.79075
+     - 0.68366
+     - 0.55511
+     - 0.79149
 
 .. end generated model
 
@@ -707,8 +707,8 @@ a voltage gain into the impedance with which the bench loads the core, not as a 
 with the core's own output impedance. It carries no noise, no frequency response in its signal
 path, no IF feedthrough, and no mismatch. Its dependence on the LO level, through the switching
 function and the quadrature term, was not compared with transistors. ``supply_current_standby``
-comes from a 200 ns run with en low from the start and no LO, so it reads {MODEL_STANDBY} at ff where the
-standby row, after a falling edge of en with the LO applied, reads {STANDBY_NA}.
+comes from a 200 ns run with en low from the start and no LO, so it reads 17.0 nA at ff where the
+standby row, after a falling edge of en with the LO applied, reads 44.2 nA.
 
 7. Trim procedure
 =================
@@ -727,16 +727,16 @@ The trim bench (``uplink/trim.py``) runs this search on each die at tt, then app
 at the corner under test. It prints the trimmed leakage, the leakage at code 0, and the parts of
 the trimmed residual in phase with the corner's own DAC axis and in quadrature with it. The leakage
 in dBc is taken over the die's own upper sideband from one run with the gain bench's stimulus at
-the held code, because benches share no results. At ff that sideband's gain reads {FF_TRIM_GAIN}
-over the dies against {FF_GAIN} dB for the gain bench's die without mismatch. The table below gives
+the held code, because benches share no results. At ff that sideband's gain reads 4.29 to 4.99 dB
+over the dies against 4.69 dB for the gain bench's die without mismatch. The table below gives
 the worst of each part, the DAC step at the corner over the tester's for the same die, and the
 loss from holding the tester's code against the code that the corner would choose.
 
 .. begin generated trim
 
-.. Written by uplink/datasheet.py from the trim bench folders of the CI run on commit 7dec9f3; do not edit.
+.. Written by uplink/datasheet.py from the trim bench folders of the CI run on commit 3201164; do not edit.
 
-.. list-table:: Parts of the trimmed leakage, 20 dies a corner, CI run on commit 7dec9f3
+.. list-table:: Parts of the trimmed leakage, 20 dies a corner, CI run on commit 3201164
    :header-rows: 1
    :widths: 14 12 12 14 14
 
@@ -746,19 +746,19 @@ loss from holding the tester's code against the code that the corner would choos
      - DAC step over the tester's
      - Cost of the held code, worst
    * - tt_1v80_27C
-     - -45.4 dBc
-     - -54.8 dBc
-     - 0.99 to 1.02
+     - -46.0 dBc
+     - -53.1 dBc
+     - 0.99 to 1.01
      - 0.00 dB
    * - ss_1v70_0C
-     - -44.5 dBc
-     - -55.4 dBc
+     - -44.9 dBc
+     - -52.4 dBc
      - 1.04 to 1.08
-     - 0.36 dB
+     - 4.62 dB
    * - ff_1v90_70C
-     - -44.6 dBc
-     - -53.5 dBc
-     - 0.90 to 0.94
+     - -45.5 dBc
+     - -51.5 dBc
+     - 0.91 to 0.93
      - 0.00 dB
 
 .. end generated trim
@@ -777,9 +777,9 @@ at most 2.2 nF, the largest with which the common-mode loop and the wake time we
 
 .. begin generated offset
 
-.. Written by uplink/datasheet.py from the trim and model bench folders of the CI run on commit 7dec9f3; do not edit.
+.. Written by uplink/datasheet.py from the trim and model bench folders of the CI run on commit 3201164; do not edit.
 
-.. list-table:: Largest offset of a DC-coupled IF source, CI run on commit 7dec9f3
+.. list-table:: Largest offset of a DC-coupled IF source, CI run on commit 3201164
    :header-rows: 1
    :widths: 14 14 12 12 14 12
 
@@ -790,23 +790,23 @@ at most 2.2 nF, the largest with which the common-mode loop and the wake time we
      - Offset at the pins for -30 dBc
      - Offset in the source
    * - tt_1v80_27C
-     - -45.35 dBc
+     - -45.89 dBc
      - 49.9 ohm
      - 44.7 mV
      - 0.59 mV
-     - 1.17 mV
+     - 1.19 mV
    * - ss_1v70_0C
-     - -44.52 dBc
+     - -44.82 dBc
      - 56.0 ohm
      - 47.3 mV
      - 0.61 mV
-     - 1.21 mV
+     - 1.22 mV
    * - ff_1v90_70C
-     - -44.49 dBc
+     - -45.33 dBc
      - 43.7 ohm
      - 41.7 mV
-     - 0.54 mV
-     - 1.07 mV
+     - 0.55 mV
+     - 1.09 mV
 
 .. end generated offset
 
@@ -825,13 +825,13 @@ falling edge of en with the LO applied. Both are rows of section 4.
 Every block is drawn by a short gdstk script in ``layout/`` that places the kit's Magic device
 cells and joins them with metal2 straps, metal3 stubs and metal4 buses in channels between the
 rows. Each block has a sign-off configuration of its own, in which it had zero DRC errors in Magic
-and in the kit's KLayout deck and matched its schematic in netgen in the {RUN}. Its extraction
+and in the kit's KLayout deck and matched its schematic in netgen in the CI run on commit 3201164. Its extraction
 (Magic, capacitance only) is what every bench of the macro simulates, with the parallel fingers of
 each device merged and the p-well junction that Magic misses added from the layout's list of wells.
 Every drawn resistor equals its schematic device's resistance with its end contacts within 2 %,
 from the kit's model (``tests/test_resistors.py``). The matching of each block is listed below.
 
-.. list-table:: Drawn blocks, areas from LVS in the {RUN}
+.. list-table:: Drawn blocks, areas from LVS in the CI run on commit 3201164
    :header-rows: 1
    :widths: 16 14 70
 
@@ -839,24 +839,24 @@ from the kit's model (``tests/test_resistors.py``). The matching of each block i
      - Area
      - Matching
    * - gilbert_core
-     - {AREA_gilbert_core} um2
+     - 15,597 um2
      - IF pair in an ABBA/BAAB array with dummies in its own p-well over deep n-well, each quad
        device split into halves in a 2 x 4 array with the LO lines crossed, loads interdigitated,
        dacp and dacn and lop and lon routed as matched pairs
    * - lo_balun
-     - {AREA_lo_balun} um2
+     - 26,117 um2
      - one column that is its own mirror image with the two sides of each pair exchanged, the
        splitter and limiter pairs over deep n-well, the grounded gate's capacitor beside its gate
    * - offset_dac
-     - {AREA_offset_dac} um2
+     - 30,815 um2
      - binary cells of unit devices in one common-centroid array with dummies, bit 5 at both ends,
        the replica pair over deep n-well, the two cascodes and bus lines mirrored
    * - output_stage
-     - {AREA_output_stage} um2, drawn once and used twice
+     - 9,468 um2, drawn once and used twice
      - follower in its isolated p-well over deep n-well, sink and common-source devices about a
        central replica, back-termination strips under the output bus
    * - bias_gm
-     - {AREA_bias_gm} um2
+     - 25,112 um2
      - the 1 : 8 pair in one row (dummy, four K units, the unit, four K units, dummy), every mirror
        of the reference in one array of 4 rows of 8 units with a dummy at each row end, each
        mirror's units point-symmetric about the array's centre
@@ -883,7 +883,7 @@ from the kit's model (``tests/test_resistors.py``). The matching of each block i
 
 The top level is not drawn yet. Its nets between blocks are capacitors in ``circuits/upconverter.spice``,
 sized by ``uplink/floorplan.py`` from the blocks' drawn outlines and pins, and the macro's area is
-the floorplan's, {FLOOR_W} by {FLOOR_H} um or {FLOOR_A} um2 (``make floorplan`` on commit {COMMIT}).
+the floorplan's, 465.3 by 328.9 um or 153,030 um2 (``make floorplan`` on commit 3201164).
 The sign-off DRC ran no antenna rules, and no antenna check of the blocks was run.
 
 10. Crossings
@@ -911,9 +911,9 @@ each fault below in a copy of the project and reruns the check that must catch i
 
 .. begin generated faults
 
-.. Written by uplink/datasheet.py from the sign-off reports of the CI run on commit 7dec9f3; do not edit.
+.. Written by uplink/datasheet.py from the sign-off reports of the CI run on commit 3201164; do not edit.
 
-.. list-table:: Planted faults, CI run on commit 7dec9f3
+.. list-table:: Planted faults, CI run on commit 3201164
    :header-rows: 1
    :widths: 20 14 8 58
 
@@ -936,12 +936,13 @@ each fault below in a copy of the project and reruns the check that must catch i
    * - ``dac_msb_cell_units``
      - upconverter
      - pass
-     - caught by spec:dac_span: 12.037 mV (at least 14.4, at most 17.6) at tt_1v80_27C
+     - caught by spec:dac_span: 12.034 mV (at least 14.4, at most 17.6) at tt_1v80_27C
    * - ``follower_sink_half_units``
      - upconverter
      - pass
-     - caught by spec:output_p1db: -13.568 dBm (at least -12) at ss_1v70_0C; 3 values from -13.568 to -10.281, 2 outside
+     - caught by spec:output_p1db: -13.538 dBm (at least -12) at ss_1v70_0C; 3 values from -13.538 to -10.907, 2 outside
 
+``signoff/bias_gm.toml`` ended in SIGNOFF PASS.
 ``signoff/gilbert_core.toml`` ended in SIGNOFF PASS.
 ``signoff/lo_balun.toml`` ended in SIGNOFF PASS.
 ``signoff/offset_dac.toml`` ended in SIGNOFF PASS.
@@ -951,13 +952,52 @@ each fault below in a copy of the project and reruns the check that must catch i
 .. end generated faults
 
 Except for the crossings of section 10 and the model records of section 6.3, which name their own
-runs, the figures of this datasheet come from the {RUN}, one run of ``.ci/run`` in a fresh clone
-with an empty HOME, on 8 cores. It exited 0 after {WALL} of wall time. The bench run times, the
-span of each single-thread run's folder summed over the runs of each bench, are listed below as
-``make test`` prints them (``uplink/cputime.py``). Their sum of {SUM} s is {SUMVERDICT} the
-10,500 s that keeps CI inside 120 minutes on a 2-core machine.
+runs, the figures of this datasheet come from the CI run on commit 3201164, one run of ``.ci/run``
+in a fresh clone with an empty HOME, on 8 cores. It exited 0 after 44 minutes and 39 seconds of
+wall time. The bench run times, the span of each single-thread run's folder summed over the runs of
+each bench, are listed below as ``make test`` prints them (``uplink/cputime.py``). Their sum of
+9,750 s is within the 10,500 s that keeps CI inside 120 minutes on a 2-core machine.
 
-{CPUTABLE}
+.. list-table:: Bench run times, CI run on commit 3201164
+   :header-rows: 1
+   :widths: 20 12 16
+
+   * - Bench
+     - Runs
+     - Seconds
+   * - trim
+     - 62
+     - 4,893
+   * - model
+     - 3
+     - 2,691
+   * - gain
+     - 14
+     - 876
+   * - wake
+     - 3
+     - 713
+   * - offset
+     - 21
+     - 406
+   * - standby
+     - 1
+     - 136
+   * - startup
+     - 6
+     - 17
+   * - cmloop
+     - 3
+     - 13
+   * - match
+     - 3
+     - 4
+   * - loop
+     - 3
+     - 2
+   * - total
+     - 
+     - 9,750
 
 12. Open items
 ==============
@@ -972,8 +1012,8 @@ specification.
    * - Item
      - State
    * - DAC step drift
-     - The DAC step at each corner over the tester's step for the same die reads {DRIFT_FF} at ff
-       and {DRIFT_SS} at ss in the {RUN}, outside the 0.95 to 1.05 that the plan asks. Every
+     - The DAC step at each corner over the tester's step for the same die reads 0.905 to 0.931 at ff
+       and 1.041 to 1.084 at ss in the CI run on commit 3201164, outside the 0.95 to 1.05 that the plan asks. Every
        trimmed die still meets the leakage row, and so does the run with 12 mV in the source.
    * - P-well junctions
      - Every drawn block takes its p-well capacitance from extraction, with the part that Magic
@@ -986,4 +1026,3 @@ specification.
      - For the printed row ``carrier_leakage_untrimmed``, which has no limit, the sign-off command's
        own table gives the first sample's value as the worst. The row gates nothing, and the table
        of section 4 shows no worst for it.
-{RUNTIME_ITEM}

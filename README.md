@@ -74,46 +74,45 @@ The pins are listed below. The trim code and the enable are static 1.8 V CMOS in
 Every row is listed below with its limit and its worst figure over the corners (tt at 1.8 V and
 27 C, ss at 1.7 V and 0 C with resistors and capacitors high, and ff at 1.9 V and 70 C with them
 low) and, where the row asks, 20 fixed-seed mismatch samples. Every figure comes from `signoff run`
-in the CI run of 2026-12-23 on commit 7dec9f3 (`.ci/run` in a fresh clone with an empty HOME).
-"Extracted" is the whole macro on transistors with the core, the balun, the DAC and both output
-stages from their extracted layouts (Magic, capacitance only, fingers merged, p-well junctions
-completed) and the bias block as a schematic. "Schematic" is the bias block alone. "Model" is the
-Verilog-A model, whose parameters come from block runs at the same corner. The sign-off command
-labels each row "on the schematic" because the bias block is not drawn. The rows below the line are
-the project's own.
+in the CI run of 2026-12-23 on commit 3201164 (`.ci/run` in a fresh clone with an empty HOME).
+"Extracted" is the whole macro on transistors with all five blocks from their extracted layouts
+(Magic, capacitance only, fingers merged, p-well junctions completed), joined by the top level's
+wires estimated from the floorplan. For the bias loop it is the extracted bias block alone.
+"Model" is the Verilog-A model, whose parameters come from block runs at the same corner. The rows
+below the line are the project's own.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| conversion_gain | at least 3 dB | 4.68 dB | ff, 849 MHz | extracted | met |
-| carrier_leakage | at most -30 dBc | -44.5 dBc | ff, sample 18 | extracted | met |
-| carrier_leakage_untrimmed (printed) | none | -31.6 dBc (greatest) | | extracted | printed |
-| wake_time | at most 2 us | 0.9 us | ss | extracted | met |
-| standby_current | at most 2 uA | 0.042 uA | ff | extracted | met |
+| conversion_gain | at least 3 dB | 4.65 dB | ff, 849 MHz | extracted | met |
+| carrier_leakage | at most -30 dBc | -44.8 dBc | ss, sample 4 | extracted | met |
+| carrier_leakage_untrimmed (printed) | none | -29.4 dBc (greatest) | | extracted | printed |
+| wake_time | at most 2 us | 1.0 us | ss | extracted | met |
+| standby_current | at most 2 uA | 0.044 uA | ff | extracted | met |
 | active_current | at most 20 mA | 16.27 mA | tt, 836 MHz | extracted | met |
 | output_return_loss_p | at most -10 dB | -20.4 dB | ff | extracted | met |
 | output_return_loss_n | at most -10 dB | -20.4 dB | ff | extracted | met |
-| output_p1db | at least -12 dBm | -10.11 dBm | tt (ss and ff up to -6.21 dBm) | model | met |
+| output_p1db | at least -12 dBm | -10.12 dBm | tt (ss and ff up to -6.25 dBm) | model | met |
 | function_typical | at least 3 dB | 5.85 dB | tt, 836 MHz | extracted | met |
-| conversion_gain_low_supply_hot | at least 3 dB | 4.55 dB | ff at 1.7 V, 70 C | extracted | met |
-| power_up_function | at least 3 dB | 4.69 dB | ff | extracted | met |
+| conversion_gain_low_supply_hot | at least 3 dB | 4.52 dB | ff at 1.7 V, 70 C | extracted | met |
+| power_up_function | at least 3 dB | 4.67 dB | ff | extracted | met |
 | bias_startup | at least 5 uA | 16.4 uA | ss, 1 us ramp | extracted | met |
-| bias_loop_gain | at most -3 dB | -7.97 dB | ff | schematic | met |
-| if_cm_loop_phase_margin | at least 45 deg | 63.2 deg | ss, worst of floating and 1 to 2.2 nF a pin | extracted | met |
-| model_gain_error | at most 1 dB | 0.089 dB | tt | model against extracted | met |
-| if_offset_sigma | at most 2 mV | 0.310 mV | tt, sigma of 20 samples | extracted | met |
-| dac_span | 14.4 to 17.6 mV | 16.06 mV | tt | extracted | met |
-| carrier_leakage_stretch (printed) | at most -40 dBc | -44.5 dBc | ff, sample 18 | extracted | met, gates nothing |
-| if_feedthrough (printed) | at most -30 dBc | -33.6 dBc | ss, sample 16 | extracted | met, gates nothing |
-| conversion_gain_coupled_source | at least 3 dB | 4.58 dB | ff, 836 MHz, 1 nF a pin | extracted | met |
+| bias_loop_gain | at most -3 dB | -7.96 dB | ff | extracted | met |
+| if_cm_loop_phase_margin | at least 45 deg | 62.1 deg | ss, worst of floating and 1 to 2.2 nF a pin | extracted | met |
+| model_gain_error | at most 1 dB | 0.093 dB | tt | model against extracted | met |
+| if_offset_sigma | at most 2 mV | 0.227 mV | tt, sigma of 20 samples | extracted | met |
+| dac_span | 14.4 to 17.6 mV | 16.05 mV | tt | extracted | met |
+| carrier_leakage_stretch (printed) | at most -40 dBc | -44.8 dBc | ss, sample 4 | extracted | met, gates nothing |
+| if_feedthrough (printed) | at most -30 dBc | -32.7 dBc | ss, sample 20 | extracted | met, gates nothing |
+| conversion_gain_coupled_source | at least 3 dB | 4.55 dB | ff, 836 MHz, 1 nF a pin | extracted | met |
 | model_gain_error_lo_low | at most 1 dB | 0.221 dB | ff, LO -13 dBm | model against extracted | met |
-| model_gain_error_lo_high | at most 1 dB | 0.070 dB | tt, LO -7 dBm | model against extracted | met |
-| model_compression_agreement | at most 1.3 dB | 0.793 dB | ss | extracted | met |
-| carrier_leakage_source_offset | at most -30 dBc | -36.0 dBc | ss, 12 mV in the source | extracted | met |
+| model_gain_error_lo_high | at most 1 dB | 0.074 dB | tt, LO -7 dBm | model against extracted | met |
+| model_compression_agreement | at most 1.3 dB | 0.795 dB | ss | extracted | met |
+| carrier_leakage_source_offset | at most -30 dBc | -36.2 dBc | ss, 12 mV in the source | extracted | met |
 
 The gain is lower than the first drawn macro's 8.4 dB at worst for two reasons found by the review.
 The core's loads were drawn 22 % high, and are now 650 ohm as designed. The output stage's input
 high-pass, which rejects the IF, costs about 1.2 dB on its schematic and as much again drawn. The
-worst gain keeps 1.5 dB of margin.
+worst gain keeps 1.6 dB of margin.
 
 The drawn blocks and their own configurations are listed below, with each block's row on the block
 alone. Each ended in SIGNOFF PASS in the same run, with zero DRC errors in Magic and KLayout and an
@@ -121,23 +120,20 @@ LVS match. Areas are the LVS figure `CELL.area_um2`.
 
 | Block | Configuration | Area | Row on the block alone |
 |---|---|---|---|
+| bias_gm | `signoff/bias_gm.toml` | 25,112 um2 | reference current 14 to 30 uA |
 | gilbert_core | `signoff/gilbert_core.toml` | 15,597 um2 | tail current 1.8 to 2.2 mA, also over 20 samples |
 | lo_balun | `signoff/lo_balun.toml` | 26,117 um2 | LO swing at the quad gates 0.45 to 0.65 V |
 | offset_dac | `signoff/offset_dac.toml` | 30,815 um2 | full-scale current 160 to 260 uA |
 | output_stage (two) | `signoff/output_stage.toml` | 9,468 um2 each | output pair gain -10 to -4.5 dB |
 
-The macro's area is the floorplan's, 465.3 x 318.8 um or 148,324 um2 (`make floorplan` on commit
-7dec9f3), with the bias block as a square of its estimated area. The floorplan also sizes the wires
-between blocks in `circuits/upconverter.spice`. Every planted fault was caught in the same run: a quad source strap cut to its drain fingers (core,
-LVS), the balun's limiter loads drawn at half length (balun, LVS), an MSB pair of the DAC array
-wired to bit 4 (DAC, LVS), an MSB cell of 16 units redrawn and re-extracted (`dac_span` 12.04 mV),
-and a follower sink of 100 units redrawn and re-extracted (`output_p1db` -13.57 dBm at ss). The
-largest offset of a DC-coupled IF source is 0.54 mV at the pins at ff (datasheet, section 7.1).
+The top level is not drawn yet. The macro's area is the floorplan's, 465.3 x 328.9 um or
+153,030 um2 (`make floorplan` on commit 3201164), now with the bias block's drawn outline. The
+floorplan also sizes the wires between blocks in `circuits/upconverter.spice`. Every planted fault was caught in the same run: a quad source strap cut to its drain fingers (core, LVS), the balun's limiter loads drawn at half length (balun, LVS), an MSB pair of the DAC array wired to bit 4 (DAC, LVS), an MSB cell of 16 units redrawn and re-extracted (`dac_span` 12.03 mV), and a follower sink of 100 units redrawn and re-extracted (`output_p1db` -13.54 dBm at ss).
+The largest offset of a DC-coupled IF source is 0.55 mV at the pins at ff (datasheet, section 7.1).
 
-What is still open stands in `signoff/pending`: the bias block is not drawn, the kit's p-well
-diode is not simulated, the CI run time is over its aim, and two rows of the sign-off command's own
-behaviour. None of them is a row
-of the specification.
+What is still open stands in `signoff/pending`: the DAC step drift, which is outside the window
+that the plan asks at ss and ff, the kit's p-well diode, which is not simulated, and two rows of
+the sign-off command's own behaviour. None of them is a row of the specification.
 
 ## 4. Tools and commands
 
@@ -182,30 +178,31 @@ Recorded runs outside the test are make targets, listed below.
 
 Each ngspice run is one thread. The table below gives, for each bench, the number of runs and the
 sum of their run times (the span of each single-thread run's folder, Python included) in the CI run
-of 2026-12-23 on commit 7dec9f3 on 8 cores, read from the run folders by `uplink/cputime.py` and
-printed in its CI log by `make test`. The whole of `.ci/run` took about 53 minutes of wall time.
+of 2026-12-23 on commit 3201164 on 8 cores, read from the run folders by `uplink/cputime.py` and
+printed in its CI log by `make test`. The whole of `.ci/run` took 44 minutes and 39 seconds of wall time.
 
-The sum is 13,017 s, over the 10,500 s aimed at so that CI fits its 120 minutes on a 2-core machine.
-The trim bench's 62 runs take 7,947 s, 128 s each against 101 s with only the core drawn, because
-every drawn block adds its extracted capacitance to each transient, and the model bench now makes
-five more transistor runs a corner for its LO and compression rows. On a 2-core machine the benches
-alone would take about 110 minutes, and the fault check's reruns of the model bench (844 s of wall
-time on 8 cores here) come on top, so CI would not fit its 120 minutes there. This is not yet mended
-and stands in `signoff/pending`.
+The sum is 9,750 s, within the 10,500 s aimed at so that CI fits its 120 minutes on a 2-core
+machine. With every block drawn, the same benches summed 12,988 s in the CI run on commit 5fe26f0
+on this machine, which ran the unchanged gain and wake benches 18 to 30 % slower than the machine
+of the earlier run on commit 7dec9f3 (13,017 s). The trim's LO-only runs now hold their code from
+the operating point and read 8 LO cycles after 15 ns, its sideband run settles 50 ns, the runs with
+large tones (the trim's sideband run, the gain and wake benches) take 25 ps steps, the model bench
+settles 100 ns and the offset bench reads the trim's window. Each change and what it moved is in
+the design notes (section 11). The fault check's reruns of the model bench come on top of the sum.
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| trim | 62 | 7947 |
-| model | 3 | 2512 |
-| gain | 14 | 1010 |
-| wake | 3 | 853 |
-| offset | 21 | 558 |
-| standby | 1 | 111 |
-| startup | 6 | 10 |
-| cmloop | 3 | 9 |
-| match | 3 | 5 |
-| loop | 3 | 1 |
-| total | | 13017 |
+| trim | 62 | 4893 |
+| model | 3 | 2691 |
+| gain | 14 | 876 |
+| wake | 3 | 713 |
+| offset | 21 | 406 |
+| standby | 1 | 136 |
+| startup | 6 | 17 |
+| cmloop | 3 | 13 |
+| match | 3 | 4 |
+| loop | 3 | 2 |
+| total | | 9750 |
 
 ## 6. Documents
 
