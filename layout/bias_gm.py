@@ -6,7 +6,7 @@ import sys
 
 import gdstk
 
-from drawing import (BUS, BUS_PITCH, GAP, LAYER, ROW_GAP, SPACE, STUB, Capacitor, Channel, Layout,
+from drawing import (BUS, GAP, LAYER, ROW_GAP, SPACE, Capacitor, Channel, Layout,
                      centroids, generate_devices, load_cells, write)
 
 # ----------------------------------------------------------------------------
@@ -222,17 +222,7 @@ class BusChannel(Channel):
     """
 
     def drop(self, net, pins, x, layer="m2", through=()):
-        if isinstance(pins[0], (int, float)):
-            pins = [pins]
-        middles = [(pin[1] + pin[3]) / 2 for pin in pins]
-        for middle in middles:
-            if layer == "m1":
-                self.layout.via("via1", x - 0.2, middle - 0.2, x + 0.2, middle + 0.2, net)
-            self.layout.via("via2", x - 0.22, middle - 0.22, x + 0.22, middle + 0.22, net)
-        level = self.level(net, sum(middles) / len(middles))
-        bus = self.y + 0.6 + BUS_PITCH * level
-        heights = middles + [bus] + list(through)
-        self.layout.rect("m3", x - STUB / 2, min(heights) - 0.25, x + STUB / 2, max(heights) + 0.25, net)
+        level, bus = self.stub(net, pins, x, layer, through)
         landed = self.__dict__.setdefault("landed", {}).setdefault((net, level), [])
         near = [other for other in landed if abs(other - x) < 0.9]
         if near:

@@ -281,11 +281,11 @@ class Channel:
         low, high = self.span.get(key, (x, x))
         self.span[key] = (min(low, x), max(high, x))
 
-    def drop(self, net, pins, x, layer="m2", through=()):
-        """Metal3 stub from pins at x to this channel's nearest bus of the net.
+    def stub(self, net, pins, x, layer="m2", through=()):
+        """Metal3 stub from pins at x to the height of this channel's nearest bus of the net.
 
         through lists further heights the stub must pass, so that it can
-        match the length of its mirror net's stub.
+        match the length of its mirror net's stub. Returns the bus's level and height.
         """
         if isinstance(pins[0], (int, float)):
             pins = [pins]
@@ -296,9 +296,13 @@ class Channel:
             self.layout.via("via2", x - 0.22, middle - 0.22, x + 0.22, middle + 0.22, net)
         level = self.level(net, sum(middles) / len(middles))
         bus = self.y + 0.6 + BUS_PITCH * level
-        half = STUB / 2
         heights = middles + [bus] + list(through)
-        self.layout.rect("m3", x - half, min(heights) - 0.25, x + half, max(heights) + 0.25, net)
+        self.layout.rect("m3", x - STUB / 2, min(heights) - 0.25, x + STUB / 2, max(heights) + 0.25, net)
+        return level, bus
+
+    def drop(self, net, pins, x, layer="m2", through=()):
+        """Metal3 stub from pins at x, landed on this channel's nearest bus of the net."""
+        level, bus = self.stub(net, pins, x, layer, through)
         self.layout.via("via3", x - 0.25, bus - BUS / 2, x + 0.25, bus + BUS / 2, net)
         self.reach(net, x, level)
 
