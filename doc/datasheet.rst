@@ -698,11 +698,11 @@ worst.
 6.4 Limits of the model
 -----------------------
 
-The model compresses earlier than the transistors, so its output 1 dB point errs low. From -20 dBm
-of IF power to the model's input 1 dB point, the transistors' gain fell by 0.35 to 0.57 dB (table
-of section 6.2) and the model's by 0.42 to 0.88 dB. The transistors' own 1 dB point was not run.
-At ff only the -10 dBm core run was compressed by more than 0.2 dB, so the core's smoothness there
-is not set by the runs. The model takes the core's conversion into the output stage's input as
+The model compresses earlier than the transistors, so its output 1 dB point errs low. In the CI
+run on commit 3201164 the transistors' gain fell by 0.18 to 0.61 dB from -20 dBm of IF power to the
+model's input 1 dB point (table of section 6.2), and by 0.25 to 0.80 dB from -35 dBm
+(``model_compression_agreement``), where the model's falls by 1 dB. The transistors' own 1 dB point
+was not run. The model takes the core's conversion into the output stage's input as
 a voltage gain into the impedance with which the bench loads the core, not as a transconductance
 with the core's own output impedance. It carries no noise, no frequency response in its signal
 path, no IF feedthrough, and no mismatch. Its dependence on the LO level, through the switching

@@ -312,6 +312,11 @@ stated, at ss and ff.
    1.62 V and the bench read -80 dB of gain (``make blocks`` on the drawn bias block's merge).
    Fix: 80 uA, which gives a 2.0 mA tail and 15.2 dB into the bench's 20 kohm loads.
 
+7.4 Layout plots titled with a layer name
+   Every layout plot of the datasheet was titled "met3", because the plot's loop over layers reused
+   the variable that held the block's name. Fix: the loop has a variable of its own, and each plot
+   is titled with its block.
+
 8. Offset DAC repair and layout
 ===============================
 
