@@ -340,11 +340,11 @@ run named in each plot's footer.
 
 .. figure:: plots/conversion_gain.png
 
-   Conversion gain against RF frequency at the three corners, extracted core.
+   Conversion gain against RF frequency at the three corners, every block extracted.
 
 .. figure:: plots/carrier_leakage.png
 
-   LO leakage before and after trim for every die at each corner, extracted core.
+   LO leakage before and after trim for every die at each corner, every block extracted.
 
 .. figure:: plots/output_compression.png
 
@@ -353,7 +353,7 @@ run named in each plot's footer.
 
 .. figure:: plots/wake.png
 
-   Output level after enable rises from zero bias, extracted core.
+   Output level after enable rises from zero bias, every block extracted.
 
 6. Behavioural model
 ====================
@@ -392,7 +392,7 @@ it. Each output is a Thevenin source of ``output_common_mode`` plus or minus hal
 ------------------------------
 
 The model bench (``uplink/modelbench.py``, bench ``model`` of ``signoff/upconverter.toml``) runs the
-blocks below at the corner under test through the sign-off header and netlist, with the drawn core
+blocks below at the corner under test through the sign-off header and netlist, with every block
 extracted, and derives every parameter from them. It is never fitted to the whole chain.
 
 .. list-table::
@@ -407,8 +407,10 @@ extracted, and derives every parameter from them. It is never fitted to the whol
        -20, -14 and -10 dBm
      - ``core_conversion_gain``, ``if_linear_range``, ``if_limiter_smoothness``, the LO and IF
        terminations, ``if_common_mode``, ``lo_nominal_amplitude`` (the LO at the pin),
-       ``lo_switching_voltage`` (from the ratio of the tone at 3 fLO + fIF to the upper sideband),
-       ``switching_fundamental`` (computed from the two), ``supply_current_active``
+       ``switching_fundamental`` (computed from it and the switching voltage),
+       ``supply_current_active``
+   * - The same at -20 dBm with the LO at -13 and -7 dBm
+     - ``lo_switching_voltage``, solved from the core's gain at the two LO levels
    * - The same, LO only, at codes -16 and +16
      - ``offset_voltage``, ``dac_step_voltage``, ``leakage_quadrature``
    * - Output stages driven by the core's outputs from the -20 dBm run, rebuilt from their tones
@@ -422,8 +424,9 @@ fixed set, keeping the narrowest limit, and taking the smoothness whose narrowes
 every level best. The narrowest limit makes the model's compression point err low.
 ``lo_frequency`` is the bench's LO frequency, 826 MHz, and is not extracted. The bench then
 sweeps the model's IF power from -35 to 0 dBm at 836 MHz into 100 ohm differential for
-``op1db_dbm``, and runs the whole macro on transistors at -20 dBm for ``gain_error_db`` and at the
-model's input 1 dB point as a check of the compression. The tables below give the bench's figures and
+``op1db_dbm``, and runs the whole macro on transistors at -20 dBm for ``gain_error_db``, at -20 dBm
+with the LO at -13 and -7 dBm for the two LO rows, and at -35 dBm and the model's input 1 dB point
+for the transistors' compression. The tables below give the bench's figures and
 the parameters at each corner.
 
 .. begin generated model
