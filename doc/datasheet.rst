@@ -642,7 +642,7 @@ time in 324 runs. Its results are listed below, the tones in dBc of the upper si
 
 The model has no frequency response in its core or output stage, so these figures are flat over
 the band by construction. On the transistors the gain falls by 0.11 dB from 824 to 849 MHz at tt
-(9.04 to 8.94 dB, the values behind the ``conversion_gain`` row). The model has no path from the IF
+(9.04 to 8.94 dB in the CI run whose cards the record used). The model has no path from the IF
 to the output at the IF, so the IF feedthrough comes from the trim bench alone. The products at
 3 fLO come from the model's switching function, whose softness is set by the third harmonic at the
 core's output and so also stands for the roll-off of the core's load. The model's stage limiter
@@ -695,7 +695,7 @@ below.
 The model gives every die the nominal die's quadrature part, so this record shows the search, the
 DAC's quantization and the drift of its step between corners, but not the spread of the quadrature
 part with mismatch, which only the transistor trim bench of section 7 shows. At ff, 12 of the 200
-dies lie above the -40 dBc stretch goal, which the 20 transistor dies meet with -40.007 dBc at
+dies lie above the -40 dBc stretch goal, which the 20 transistor dies of that run met with -40.007 dBc at
 worst.
 
 6.4 Limits of the model
