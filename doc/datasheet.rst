@@ -327,10 +327,10 @@ same run.
 
 A few conditions of these rows are worth stating. The common-mode loop's margin is the worst over a
 floating IF source and couplings of 1 nF, 1.5 nF and 2.2 nF a pin, the range that the pin table
-allows. The active current
-is held at tt only, and read 20.69 mA at ff, 1.9 V and 70 C in the same gain bench. The DAC span is
-held at tt only, where the code is found. The specification has no noise row, and no noise
-analysis of the macro was run.
+allows. The active current is held at tt only, and read 20.69 mA at ff, 1.9 V and 70 C in the same
+gain bench. The DAC span is held at tt only, where the code is found. The standby current is
+measured at code 0. A held trim code with bits high draws more. The specification has no noise
+row, and no noise analysis of the macro was run.
 
 5. Typical characteristics
 ==========================
@@ -819,8 +819,8 @@ at most 2.2 nF, the largest with which the common-mode loop and the wake time we
 With en low every current path is cut, the beta multiplier's branches and its start-up are off,
 vcm_if is held at vss, vb_quad is pulled to vdd, and the follower gates are pulled to vss. The
 wake time is measured from the enable edge, with every bias node starting from zero, to an output
-within 1 dB of its settled level. The standby current is averaged over 1 us from 2 us after a real
-falling edge of en with the LO applied. Both are rows of section 4.
+within 1 dB of its settled level. The standby current is averaged at code 0 over 1 us from 2 us
+after a real falling edge of en with the LO applied. Both are rows of section 4.
 
 9. Layout
 =========

@@ -87,7 +87,7 @@ below the line are the project's own.
 | carrier_leakage | at most -30 dBc | -44.8 dBc | ss, sample 4 | extracted | met |
 | carrier_leakage_untrimmed (printed) | none | -29.4 dBc (greatest) | | extracted | printed |
 | wake_time | at most 2 us | 1.0 us | ss | extracted | met |
-| standby_current | at most 2 uA | 0.044 uA | ff | extracted | met |
+| standby_current | at most 2 uA | 0.044 uA | ff, code 0 | extracted | met |
 | active_current | at most 20 mA | 16.27 mA | tt, 836 MHz | extracted | met |
 | output_return_loss_p | at most -10 dB | -20.4 dB | ff | extracted | met |
 | output_return_loss_n | at most -10 dB | -20.4 dB | ff | extracted | met |
