@@ -87,7 +87,9 @@ that is run by hand, and its figure is given in the table.
        1 ns edge while the LO runs, averages the current over 1 us from 2 us
        after the fall, and fails when the current before the fall was under
        10 mA.
-     - ``standby_current`` row at ff, 1.9 V, 70 C.
+     - ``standby_current`` row at ff, 1.9 V, 70 C, run at code 0 only. A
+       held trim code with bits high draws more, which the datasheet states
+       beside the row.
    * - 7
      - At a -8 dBm sideband the follower gate must rise about 0.45 V with its
        body effect while only 0.33 to 0.40 V remain below vdd at ss, 0 C.
